@@ -1,0 +1,245 @@
+"""Loop coefficients of the Olesig modulator, from its DT prototype to R, C and capacitor ratios."""
+
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+# DT prototype: delaying CIFB loop with a resonator
+#   x1[k+1] = x1[k] + a1 (u[k] - v[k]) - g x2[k]
+#   x2[k+1] = x2[k] + c1 x1[k] - a2 v[k],   v[k] = sgn x2[k]
+A1 = 2.0 / 15.0
+C1 = 0.45
+A2 = 0.15
+G = 0.0071
+
+PERIOD = 25e-9
+BAND = 625e3
+
+# Designed delay from the comparator instant to the R-DAC edge (the retiming clock)
+T_D = 3e-9
+
+# Capacitors and resistors
+R_NOMINAL = 125e3
+R_UNITS = 10
+CF2 = 0.8e-12
+
+# RC test voltages (production bench)
+V_TEST = 0.5
+V_RT = 0.117
+TEST_LATENCY = 1
+
+# RC product over corners and temperature, relative to nominal
+RC_MIN = 0.72
+RC_MAX = 1.39
+TRIM_CODES = 8
+B_TARGET = A1 * C1 / A2
+B_TOLERANCE = 0.07
+
+# Kit constants of res_high_po and cap_mim_m3_1 at the typical corner
+RES_SHEET = 325.0
+RES_HEAD = 345.8312
+RES_LENGTH_ADD = 0.247
+RES_WIDTH_ADD = -0.001
+RES_HEAD_WIDTH_ADD = 0.1558
+RES_TC1 = 0.514e-3
+RES_TC2 = 0.122e-5
+RES_TNOM = 30.0
+MIM_DENSITY = 2e-15
+MIM_GROW = 0.15
+
+
+class LoopError(ValueError):
+    pass
+
+
+def prototype_pulse_response(count, a1=A1, c1=C1, a2=A2, g=G):
+    """x2 at comparator instants 1..count for v = 1 at instant 0 only, u = 0."""
+    x1 = x2 = 0.0
+    out = []
+    for k in range(count):
+        v = 1.0 if k == 0 else 0.0
+        x1, x2 = x1 - a1 * v - g * x2, x2 + c1 * x1 - a2 * v
+        out.append(x2)
+    return np.array(out)
+
+
+def hybrid_pulse_response(count, a1, a2_dac, tau, c1=C1, g=G):
+    """The same response for the CT/DT loop.
+
+    The R-DAC pulse runs from tau to tau + T after the sampling instant t_k (tau in units of T), the SC stage samples
+    y1 once a period, the C-DAC acts in the following integrating phase, and the resonator packet reaches the
+    CT integrator after the sample.
+    """
+    if not 0.0 <= tau <= 1.0:
+        raise LoopError(f"R-DAC delay {tau} T lies outside one period")
+    dac_integral = lambda t: -a1 * min(max(t - tau, 0.0), 1.0)
+    resonator = 0.0
+    x2 = 0.0
+    out = []
+    for k in range(count):
+        y1 = dac_integral(k + 1.0) + resonator
+        v = 1.0 if k == 0 else 0.0
+        resonator -= g * x2
+        x2 = x2 + c1 * y1 - a2_dac * v
+        out.append(x2)
+    return np.array(out)
+
+
+def solve_coefficients(tau, count=16, c1=C1, g=G, target=None):
+    """a1 and the C-DAC a2' that make the sampled CT/DT response equal the prototype's.
+
+    The response is linear in a1 and a2', so a least-squares fit over the first samples is exact when the
+    structure matches, and the residual tells when it does not.
+    """
+    if target is None:
+        target = prototype_pulse_response(count, c1=c1, g=g)
+    count = len(target)
+    basis_a1 = hybrid_pulse_response(count, 1.0, 0.0, tau, c1, g)
+    basis_a2 = hybrid_pulse_response(count, 0.0, 1.0, tau, c1, g)
+    matrix = np.column_stack([basis_a1, basis_a2])
+    (a1, a2_dac), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = float(np.max(np.abs(matrix @ [a1, a2_dac] - target)))
+    if residual > 1e-9 * max(1.0, float(np.max(np.abs(target)))):
+        raise LoopError(f"no match to the prototype, residual {residual:.3g}")
+    return float(a1), float(a2_dac)
+
+
+def rc_product(a1, period=PERIOD):
+    return period / a1
+
+
+def a1_from_rc(resistance, capacitance, period=PERIOD):
+    return period / (resistance * capacitance)
+
+
+def ntf_zero_hz(c1=C1, g=G, period=PERIOD):
+    """Frequency of the NTF zeros, the poles of the loop filter's resonator."""
+    eigen = np.linalg.eigvals(np.array([[1.0, -g], [c1, 1.0]]))
+    angle = float(np.max(np.angle(eigen)))
+    return angle / (2.0 * math.pi * period)
+
+
+def effective_a2(a2_dac, rc, tau, a1=A1, c1=C1):
+    """Prototype-equivalent a2 when the real RC is rc times nominal."""
+    return a2_dac + c1 * (a1 / rc) * (1.0 - tau)
+
+
+def loop_b(a2_dac, rc, tau, a1=A1, c1=C1):
+    return (a1 / rc) * c1 / effective_a2(a2_dac, rc, tau, a1, c1)
+
+
+def trim_ladder(tau, codes=TRIM_CODES):
+    """C-DAC a2' for each trim code, evenly stepped so that b = 0.4 at both RC extremes."""
+    nominal = A2 - C1 * A1 * (1.0 - tau)
+    low, high = nominal / RC_MAX, nominal / RC_MIN
+    return [low + (high - low) * code / (codes - 1) for code in range(codes)]
+
+
+def ramp_count(rc, tau, offset_cycles=0.0):
+    """Cycles counted in one RC-test ramp.
+
+    The precharged y1 = V_TEST ramps back at V_RT / (R C), and the SC stage samples it (1 - tau) periods after the
+    ramp starts at the R-DAC edge. The first sample past zero trips the comparator, and the sequencer sees that
+    decision two clock edges later, so the count is the index of that sample plus the latency.
+    """
+    cycles = V_TEST * rc * rc_product(A1) / (V_RT * PERIOD) + offset_cycles
+    first_sample = max(0, math.floor(cycles - (1.0 - tau)) + 1)
+    return first_sample + TEST_LATENCY
+
+
+def trim_table(tau, counts=range(0, 256)):
+    """Summed RC-test count to trim code, the code whose b lies closest to the target."""
+    ladder = trim_ladder(tau)
+    per_ramp_nominal = V_TEST * rc_product(A1) / (V_RT * PERIOD)
+    table = {}
+    for total in counts:
+        rc = max(total / 2.0 - TEST_LATENCY + (1.0 - tau) - 0.5, 0.5) / per_ramp_nominal
+        errors = [abs(loop_b(a2_dac, rc, tau) / B_TARGET - 1.0) for a2_dac in ladder]
+        table[total] = int(np.argmin(errors))
+    return table
+
+
+def resistor_unit_length(resistance, width=1.0, temperature=27.0):
+    """Drawn length in um of one res_high_po unit that gives resistance at the typical corner."""
+    width_eff = width + RES_WIDTH_ADD
+    head = RES_HEAD / (width_eff + RES_HEAD_WIDTH_ADD)
+    delta = temperature - RES_TNOM
+    body = (resistance - head) / (1.0 + RES_TC1 * delta + RES_TC2 * delta * delta)
+    return body * width_eff / RES_SHEET - RES_LENGTH_ADD
+
+
+def resistor_unit_value(length, width=1.0, temperature=27.0):
+    width_eff = width + RES_WIDTH_ADD
+    head = RES_HEAD / (width_eff + RES_HEAD_WIDTH_ADD)
+    delta = temperature - RES_TNOM
+    body = RES_SHEET * (length + RES_LENGTH_ADD) / width_eff
+    return head + body * (1.0 + RES_TC1 * delta + RES_TC2 * delta * delta)
+
+
+def mim_value(width, length):
+    return MIM_DENSITY * (width + MIM_GROW) * (length + MIM_GROW)
+
+
+def mim_square_side(capacitance):
+    return math.sqrt(capacitance / MIM_DENSITY) - MIM_GROW
+
+
+def design(t_d=T_D, t_ota=0.0):
+    tau = 0.5 + (t_d + t_ota) / PERIOD
+    a1, a2_dac = solve_coefficients(tau)
+    rc = rc_product(a1)
+    c_int = rc / R_NOMINAL
+    ladder = trim_ladder(tau)
+    nominal_code = int(np.argmin([abs(loop_b(a, 1.0, tau) / B_TARGET - 1.0) for a in ladder]))
+    return {
+        "tau_periods": tau,
+        "a1": a1,
+        "c1": C1,
+        "a2_dac": a2_dac,
+        "g": G,
+        "b": B_TARGET,
+        "ntf_zero_hz": ntf_zero_hz(),
+        "r_ohm": R_NOMINAL,
+        "r_unit_ohm": R_NOMINAL / R_UNITS,
+        "r_unit_length_um": resistor_unit_length(R_NOMINAL / R_UNITS),
+        "c_int_f": c_int,
+        "c_int_side_um": mim_square_side(c_int),
+        "cs_f": C1 * CF2,
+        "cf2_f": CF2,
+        "c_g_f": G * c_int,
+        "c_dac_nominal_f": a2_dac * CF2,
+        "c_dac_base_f": ladder[0] * CF2,
+        "c_dac_step_f": (ladder[1] - ladder[0]) * CF2,
+        "trim_nominal_code": nominal_code,
+        "trim_a2_dac": ladder,
+        "trim_table": trim_table(tau),
+        "v_test": V_TEST,
+        "v_rt": V_RT,
+        "ramp_count_nominal": ramp_count(1.0, tau),
+        "pulse_response": prototype_pulse_response(8).tolist(),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--t-d", type=float, default=T_D, help="retiming delay in s")
+    parser.add_argument("--t-ota", type=float, default=0.0, help="CT OTA delay in s")
+    parser.add_argument("--out", type=pathlib.Path, required=True, help="output folder")
+    args = parser.parse_args(argv)
+    if not (0.0 <= args.t_d < PERIOD / 2 and 0.0 <= args.t_ota < PERIOD / 2):
+        parser.error("delays must lie in [0, T/2)")
+    values = design(args.t_d, args.t_ota)
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "loop.json").write_text(json.dumps(values, indent=1) + "\n")
+    for key in ("a1", "a2_dac", "r_ohm", "r_unit_length_um", "c_int_f", "c_int_side_um", "cs_f", "cf2_f", "c_g_f",
+                "c_dac_base_f", "c_dac_step_f", "trim_nominal_code", "ntf_zero_hz", "ramp_count_nominal"):
+        print(f"{key} = {values[key]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
