@@ -1,0 +1,226 @@
+"""RC test: the summed count of the transistor circuit against the count predicted from its own R and C.
+
+The command measures R_pre,path (R_pre with S_pre) and C_int of the CT integrator in ngspice at the run's corner,
+predicts the count of each ramp from them and the bench voltages, runs the whole modulator in mode 01, and prints
+count_error, the summed count minus the prediction.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from olesig import loop, waves
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PERIOD = loop.PERIOD
+HOLD_CYCLES = 64
+LATENCY = loop.TEST_LATENCY
+
+# Bench voltages of the production test
+V_TEST = loop.V_TEST
+V_RT = loop.V_RT
+VIN = 0.05
+
+
+class TestModeError(RuntimeError):
+    pass
+
+
+def ramp_count(v_test, v_rt, r_pre_path, c_int, edge_delay, period=PERIOD):
+    """Count of one ramp.
+
+    y1 starts at V_TEST R_pre,path / R_dac and falls at V_RT / (R_dac C_int), so R_dac cancels and zero is crossed
+    V_TEST R_pre,path C_int / V_RT after the R-DAC edge, which comes edge_delay after the clock edge that starts the
+    ramp. The SC stage samples y1 on each falling clock edge, and the first sample past zero is counted with the
+    sequencer's latency.
+    """
+    for name, value in (("V_TEST", v_test), ("V_RT", v_rt), ("R_pre,path", r_pre_path), ("C_int", c_int)):
+        if not value > 0 or math.isinf(value):
+            raise TestModeError(f"{name} = {value} must be positive")
+    if not 0 <= edge_delay < period / 2:
+        raise TestModeError(f"R-DAC edge {edge_delay} s after the clock lies outside the first half period")
+    crossing = v_test * r_pre_path * c_int / v_rt
+    first_sample_time = period / 2 - edge_delay
+    first_sample = math.floor((crossing - first_sample_time) / period) + 1
+    return max(first_sample, 0) + LATENCY
+
+
+def predicted_sum(v_test, v_rt, r_pre_path, c_int, edge_delay, period=PERIOD):
+    one = ramp_count(v_test, v_rt, r_pre_path, c_int, edge_delay, period)
+    return min(2 * one, 255)
+
+
+def read_count(levels, vdd):
+    """COUNT[7:0] from the analog levels of its bits, MSB first."""
+    if len(levels) != 8:
+        raise TestModeError(f"{len(levels)} count bits, expected 8")
+    value = 0
+    for level in levels:
+        if abs(level - vdd / 2) < 0.25 * vdd:
+            raise TestModeError(f"count bit at {level:.3g} V is neither 0 nor 1")
+        value = 2 * value + (1 if level > vdd / 2 else 0)
+    return value
+
+
+def parse_figures(text, names):
+    """name = number lines of an ngspice log, each present exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise TestModeError(f"{match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TestModeError(f"{line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TestModeError(f"the simulation printed no {', '.join(missing)}")
+    return found
+
+
+def inline(path, root=ROOT):
+    return pathlib.Path(path).read_text().replace("$ROOT", str(root))
+
+
+def run_ngspice(deck_text, folder, name):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*Error", text, re.M | re.I):
+        raise TestModeError(f"ngspice failed on {deck}; see {log}")
+    return text
+
+
+ELEMENT_DECK = """\
+RC test elements of ct_integrator: R_pre,path and C_int at the corner
+.include {header}
+.include {netlist}
+* Precharge state with a test voltage on the legs, so S_pre carries the current that it carries in the test
+vdd vdd 0 {{vdd}}
+vcm vcm 0 0.9
+vtp vtp 0 {vtp}
+vtn vtn 0 {vtn}
+vrefp vrefp 0 0.9585
+vrefn vrefn 0 0.8415
+ibias vdd ibias 10u
+vhigh high 0 {{vdd}}
+xct vdd 0 ibias ib_sc vcm vcm vcm vrefp vrefn vtp vtn y1p y1n x2p x2n 0 high 0 high
++ 0 high 0 high 0 0 0 ct_integrator
+vib ib_sc_load ib_sc 0
+rib vdd ib_sc_load 50k
+cx2p x2p 0 1p
+cx2n x2n 0 1p
+rx2p x2p vcm 1meg
+rx2n x2n vcm 1meg
+.control
+set num_threads=1
+op
+{measure}
+.endc
+.end
+"""
+
+
+def measure_elements(header, netlist, folder, probes):
+    """Run the element deck and return R_pre,path (Ohm) and C_int (F) of the P side."""
+    deck = ELEMENT_DECK.format(header=header, netlist=netlist, vtp=0.9 + V_TEST / 2, vtn=0.9 - V_TEST / 2,
+                               measure=probes)
+    text = run_ngspice(deck, folder, "elements")
+    found = parse_figures(text, ("r_pre_path", "c_int"))
+    return found["r_pre_path"], found["c_int"]
+
+
+def test_deck(header, netlist, stop_time):
+    return "\n".join([
+        "Olesig RC test: whole modulator (olesig) with its sequencer in mode 01",
+        f".include {header}",
+        f".include {netlist}",
+        f".param input_level={VIN} vref_span={V_RT} vtest={V_TEST} mode_code=1 trim_code=3",
+        ".param ramp_start=1 ramp_time=1p clock_start=5n reset_release=20n",
+        inline(ROOT / "spice" / "olesig.spice"),
+        inline(ROOT / "benches" / "olesig_bench.spice"),
+        ".save v(clk) v(rst_n) v(done) v(xdut.dacon) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2)"
+        " v(count1) v(count0)",
+        f".tran 1n {stop_time:.4g}",
+        ".control",
+        "set num_threads=1",
+        # DONE and COUNT leave the same bridge together. Above 1.6 V DONE is near its top at every supply, and so is COUNT
+        "stop when v(done) > 1.6",
+        "run",
+        "let clk = v(clk)",
+        "let rst_n = v(rst_n)",
+        "let done = v(done)",
+        "let dacon = v(xdut.dacon)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata testmode.txt clk rst_n done dacon",
+        "let last = length(done) - 1",
+        "let done_level = done[last]",
+        "echo \"done_level = $&done_level\"",
+        *[f"let bit{index} = v(count{index})\nlet bit{index}_level = bit{index}[last]\n"
+          f"echo \"count_bit{index} = $&bit{index}_level\"" for index in range(7, -1, -1)],
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def ramp_edge_delay(data, vdd):
+    """Clock edge to the R-DAC enable at the start of the first ramp (DACON rises for the first time)."""
+    rises, _ = waves.clock_edges(data, "clk", "rst_n", vdd)
+    dacon = waves.crossings(data["time"], data["dacon"], vdd / 2, +1)
+    dacon = dacon[dacon > rises[0]]
+    if dacon.size == 0:
+        raise TestModeError("the R-DAC is never enabled")
+    before = rises[rises < dacon[0]]
+    return float(dacon[0] - before[-1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--probes", type=pathlib.Path, default=ROOT / "benches" / "testmode_probes.spice",
+                        help="control lines that print r_pre_path and c_int from the element deck")
+    args = parser.parse_args(argv)
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if not args.probes.is_file():
+            raise TestModeError(f"{args.probes}: no probe file")
+        r_pre_path, c_int = measure_elements(header, netlist, folder, args.probes.read_text())
+
+        # Longest test: two holds and two ramps that time out
+        stop_time = 5e-9 + (2 * HOLD_CYCLES + 2 * 256 + 8) * PERIOD
+        text = run_ngspice(test_deck(header, netlist, stop_time), folder, "testmode")
+        levels = parse_figures(text, ["done_level"] + [f"count_bit{index}" for index in range(7, -1, -1)])
+        if levels["done_level"] < vdd / 2:
+            raise TestModeError("DONE never rose")
+        count = read_count([levels[f"count_bit{index}"] for index in range(7, -1, -1)], vdd)
+        data = waves.read_wrdata(folder / "testmode.txt", ("clk", "rst_n", "done", "dacon"))
+        edge = ramp_edge_delay(data, vdd)
+        predicted = predicted_sum(V_TEST, V_RT, r_pre_path, c_int, edge)
+    except (KeyError, ValueError, TestModeError, OSError) as error:
+        print(f"testmode: {error}", file=sys.stderr)
+        return 1
+    print(f"count = {count}")
+    print(f"predicted = {predicted}")
+    print(f"count_error = {count - predicted}")
+    print(f"r_pre_path_kohm = {r_pre_path / 1e3:.6g}")
+    print(f"c_int_pf = {c_int * 1e12:.6g}")
+    print(f"edge_delay_ns = {edge * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+import numpy as np
+import pytest
+
+from conftest import VDD, clock_and_reset, levels_from_edges, rise_time, write_wrdata
+from olesig import conversion, waves
+
+
+def modulator_record(ones_every, cycles=290, delay=3e-9):
+    """DOUT and BIT high in a fixed share of cycles, changing delay after each clock rise."""
+    time, clock, reset = clock_and_reset(cycles)
+    pattern = [1 if (k % len(ones_every)) < sum(ones_every) else 0 for k in range(cycles)]
+    edges = [rise_time(k) + delay for k in range(1, cycles + 1)]
+    output = levels_from_edges(time, edges, [VDD * b for b in pattern], 0.0)
+    y1 = 0.3 * np.sin(2 * np.pi * time / 1e-6)
+    return {"time": time, "clk": clock, "rst_n": reset, "dout": output, "bit": output,
+            "y1p": 0.9 + y1 / 2, "y1n": 0.9 - y1 / 2, "x2p": 0.9 + y1 / 4, "x2n": 0.9 - y1 / 4}
+
+
+def test_three_quarters_ones_is_half_scale():
+    result = conversion.figures(modulator_record([1, 1, 1, 0]), 0.5, VDD)
+    assert result["error_pct_fs"] == pytest.approx(0.0)
+    assert result["ones"] == 150
+    assert conversion.figures(modulator_record([1, 1, 1, 0]), -0.5, VDD)["error_pct_fs"] == pytest.approx(100.0)
+
+
+def test_swings_and_edges():
+    result = conversion.figures(modulator_record([1, 0], delay=3.2e-9), 0.0, VDD)
+    assert result["error_pct_fs"] == pytest.approx(0.0)
+    assert result["peak_y1_v"] == pytest.approx(0.3, rel=1e-3)
+    assert result["peak_x2_v"] == pytest.approx(0.15, rel=1e-3)
+    assert result["dac_edge_min_ns"] == pytest.approx(3.2, abs=0.2)
+    assert result["dac_edge_max_ns"] == pytest.approx(3.2, abs=0.2)
+
+
+def test_too_short_a_record_fails():
+    with pytest.raises(waves.WaveError):
+        conversion.figures(modulator_record([1, 0], cycles=200), 0.0, VDD)
+
+
+def test_main_needs_its_file_and_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VIN", "0.5")
+    assert conversion.main([str(tmp_path)]) == 1
+    write_wrdata(tmp_path / "conversion.txt", modulator_record([1, 1, 1, 0]))
+    assert conversion.main([str(tmp_path)]) == 0
+    assert "error_pct_fs = 0" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_VIN", "half")
+    assert conversion.main([str(tmp_path)]) == 1
+    monkeypatch.delenv("SIGNOFF_VIN")
+    assert conversion.main([str(tmp_path)]) == 1
