@@ -1,0 +1,67 @@
+# Olesig build
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+export PDK_ROOT PDK
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/olesig_cosim.so
+
+.PHONY: all setup netlists cosim loop test check signoff main clean
+
+all: netlists cosim loop
+
+# Python packages of the scripts and tests; xschem wants a folder in HOME
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p "$(HOME)/.xschem"
+
+netlists: $(NETLISTS)
+
+# One .subckt a file: xschem writes the whole hierarchy, and only the cell's own definition is kept,
+# because signoff supplies every listed cell once.
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist/full "$(HOME)/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o ../build/netlist/full -N $*.spice $*.sch
+	awk -v cell=$* 'tolower($$1)==".subckt" && $$2==cell {keep=1} keep {print} keep && tolower($$1)==".ends" {keep=0}' \
+	  build/netlist/full/$*.spice > $@
+	@grep -qi '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the first .v file. It is built aside and moved in, because a running
+# simulation keeps the old file mapped.
+$(COSIM): rtl/olesig_sequencer.sv rtl/olesig_cosim.v
+	@mkdir -p build/cosim
+	rm -rf build/cosim/new && mkdir -p build/cosim/new
+	cd build/cosim/new && ngspice vlnggen ../../../rtl/olesig_sequencer.sv ../../../rtl/olesig_cosim.v \
+	  > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f build/cosim/new/olesig_cosim.so || { tail -20 build/cosim/new/vlnggen.log; exit 1; }
+	mv build/cosim/new/olesig_cosim.so $@
+
+loop:
+	$(PYTHON) -m olesig.loop --out build/loop
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# What CI runs: everything from source, the tests, and the whole sign-off
+check: setup all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/olesig.toml
+
+signoff: all
+	signoff run signoff/olesig.toml
+
+# Main job: the whole modulator at the typical corner, its bit densities and a plot under build/main
+main: setup all
+	signoff sim signoff/olesig.toml conversion --corner tt --samples 0 | tee build/main.log
+	$(PYTHON) -m olesig.plots build/signoff/olesig.sim.conversion/spec/conversion build/main
+
+clean:
+	rm -rf build
