@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
+below comes with a concrete failing case, worked from the DT prototype's difference equations, the kit's model
+files or the plan's budgets. A second review of the plan added cases S1 to S4. The last column names the test or
+run that covers the fix, and "not built yet" means that the covering part is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. RC corners were paired against the resistor's temperature coefficient (high R and C at -40 C), so the
+       true extremes, RC 0.72 (low R and C, cold) and 1.39 (high R and C, hot), were never simulated.
+     - serious
+     - ss_cold takes low R and C, ff_hot high R and C, and every budget uses RC 0.72 to 1.39.
+     - The three corners of the specification's limits, on which every transistor row runs.
+   * - R2. With the NTF zeros at DC the prototype reaches only 54.8 dB at a 185 kHz tone for b = 0.4, and 53.2 dB
+       at the untrimmed RC extremes.
+     - serious
+     - A resonator (g = 0.0071, C_g = 10.65 fF) puts the zeros at 359 kHz, and a 3-bit C-DAC trim set from the RC
+       test holds b within 7 % of 0.4.
+     - ``tests/test_loop.py`` (zero frequency, trim table over RC 0.72 to 1.39). The SNDR row needs the model,
+       not built yet.
+   * - R3. An R-DAC driven straight from the SR latch moves its edge with the comparator's decision time (2.4 %
+       of a pulse), which costs 3 dB.
+     - serious
+     - A retiming flop clocked by CLKR (CLK rise plus t_d, 3 ns) drives both DACs and DOUT, and a2' is designed
+       for t_d.
+     - The impulse bench prints the DAC edge for a forced bit and for a comparator bit, the conversion bench the
+       spread of edges in closed loop.
+   * - R4. At RC 0.74 x2 reached 0.73 to 0.90 V differential, beyond the folded cascode's range.
+     - serious
+     - a1 = 2/15 with R = 125 kOhm and C_int = 1.5 pF, and a2 = 0.15, so y1 peaks near 0.63 V and x2 near 0.58 V.
+     - The conversion bench prints peak_y1_v and peak_x2_v at every corner.
+   * - R5. A count predicted from nominal netlist values missed by 13 to 17 codes at the corners, and the forced
+       bit also drove the C-DAC (4 codes).
+     - serious
+     - R_pre,path and C_int are measured in ngspice at the run's corner, the C-DAC is held in its zero state during
+       the test, and the prediction carries the rounding and the latency.
+     - The testmode bench at every corner and under mismatch, and ``tests/test_testmode.py``.
+   * - R6. The CPU time of about 7,700 simulated clock cycles was never counted.
+     - serious
+     - The first netlist is timed on 100 cycles and every bench has its CPU time in the README.
+     - The README's bench table and the wall time that CI prints.
+   * - R15. A live resonator leaks 0.3 % of y1 a cycle into the RC test, about 5 % of a count.
+     - serious
+     - RES_EN holds C_g in its zero state in the RC test. It stays on in the impulse test.
+     - The testmode bench.
+   * - R7. The OTA noise budget did not add up (95 uV against 36 uV left).
+     - minor
+     - 150 uV budget at the worst corner, 50 nV/rtHz for the OTA.
+     - A ``.noise`` estimate of the CT integrator, which will feed the model, not built yet.
+   * - R8. A 50 dB SC OTA with feedback 0.54 leaves 0.58 % static error, so 0.1 % never settles.
+     - minor
+     - 70 dB.
+     - sc_settle and its stretch row.
+   * - R9. A 16-cycle reset left 7 to 12 % of y1, and a saturated start cost 2 % in the first 200 bits.
+     - minor
+     - 64 cycles of hold, and a window that starts 16 cycles after the loop closes.
+     - The conversion rows.
+   * - R10. Default XSPICE bridges add about 1 ns each way.
+     - minor
+     - Bridge delays of 1 ps on the inputs, 100 ps edges on the outputs, and the sequencer's own 300 ps output delay
+       (a flop's clock to output). The forced bit passes through the same mux and flop as the comparator's.
+     - The impulse bench's edge figures.
+   * - R11. The ideal loop errs by up to 1.7 % over a sliding 200-bit window, and an unmatched DAC switch adds 0.5 %.
+     - minor
+     - A dummy switch in series with R_in matched to the leg switch, a fixed window start, offset sigma 1.5 mV.
+     - The conversion rows, with and without mismatch.
+   * - R12. Cs loads y1 only in phi1, and 0.3 pF more load moves a 60 deg design to about 47 deg.
+     - minor
+     - ct_ac reports the worse of both phase states.
+     - ct_ac.
+   * - R13. With no order between phi2 falling and the comparator, a new bit could reach the C-DAC.
+     - minor
+     - The retiming flop changes the bit inside phi1, 3 ns after CLK rises.
+     - The impulse bench.
+   * - R14. A 1.5 ns spread of the loop delay moves a2 by 2.9 %, and the CT OTA adds about 1.6 ns of lag.
+     - minor
+     - The loop script takes t_d and the OTA delay as inputs.
+     - The impulse row.
+   * - S1. The impulse row's 5 % had no defined full scale. Against 1 V, a missing C-DAC (1.5 %), a reversed one
+       (3 %) or half the R-DAC current (2.5 %) all passed.
+     - serious
+     - The error is referred to the reduced reference, which is the prototype's full scale in this test, so the
+       limit is 5.9 mV at x2 and those cases err by 13 %, 25 % and 21 %.
+     - The impulse bench, and ``tests/test_impulse.py`` with a missing, a reversed and a half-strength DAC.
+   * - S2. sc_settle ran only with low MIM density, the fast case for a slow die, so a design that just met
+       11 ns could need 13.8 ns with high capacitors.
+     - serious
+     - sc_settle runs ss, 1.62 V, -40 C with both low and high MIM density and reports the slower time.
+     - sc_settle.
+   * - S3. R_in stayed connected in reset and in the RC test. 50 mV at the input turned a sum of 66 into 83,
+       and in run-mode reset y1 was held at -u instead of zero.
+     - serious
+     - The switch in series with R_in (IN_EN) is open in reset and in both test modes.
+     - The testmode bench runs with 50 mV at the input, the impulse bench with 0.3 of full scale.
+   * - S4. A rising-edge sequencer samples the comparator's SR latch while it may still be changing.
+     - serious
+     - The sequencer captures the comparator on the falling clock edge and uses it on the next rising edge.
+       The flow must constrain that input with the comparator's slowest and fastest decision.
+     - The testmode bench. The input constraint belongs to the flow, not built yet.
+   * - A1. Found while building: a Cf2 reset that lasts all of phi1 would clear x2 before the comparator decides.
+     - serious
+     - In pass-through Cf2 is shorted only while PHI1 and CLKR are both high, after the decision.
+     - The testmode bench.

@@ -1,0 +1,115 @@
+# Olesig
+
+Olesig is a second-order, 1-bit delta-sigma modulator for the current-sense path of an automotive motor-drive
+chip, in SKY130. It runs from a 40 MHz bench clock, converts a 625 kHz band (OSR 32) and works from 1.62 to
+1.98 V and -40 to 125 C. Full scale is ±1 V differential around VCM = 0.9 V, set by a bench reference.
+
+The first integrator is active-RC, so the input is a resistor and the sampling happens inside the loop, where its
+errors are shaped. The second integrator is switched-capacitor, so its gain is a capacitor ratio. The loop comes
+from a DT prototype (CIFB with a resonator, a1 = 2/15, c1 = 0.45, a2 = 0.15, g = 0.0071) whose first integrator is
+converted by the step-invariant transform under NRZ feedback, with the 3 ns retiming delay of the DAC included.
+
+```
+            R_in + dummy switch        y1            Cs (samples y1 at CLK fall)      x2
+ INP/INN ---/\/\--o/o---+---[ CT OTA ]---+------||---[ SC integrator, Cf2 ]---+---[ StrongARM + SR latch ]--+
+                        |  C_int         |               ^ C-DAC a2' (3-bit trim)   |  (fires at CLK rise)   |
+                        +--||------------+               |                          |                        |
+                        +--||-- C_g (resonator, charge from x2 once a cycle) <------+                        |
+                        +---/\/\--- R-DAC, NRZ <--------------------+--- retiming flop (CLKR = CLK + 3 ns) <-- mux <--+
+                                                                                    ^ forced bit, test states (sequencer)
+DOUT = retiming flop output
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (kit transistors, resistors and capacitors with junction areas
+and estimated wire loads, the sequencer in d_cosim), run by `signoff sim signoff/olesig.toml BENCH --corner C`.
+Nothing here comes from a model or an extracted layout yet. The complete set, at every corner and mismatch
+sample, is what `signoff run` prints in CI.
+
+| Row | Limit | tt | ss_cold | ff_hot | Under mismatch |
+|---|---|---|---|---|---|
+| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | 0, +1, -1 | +1, +2, 0 | run in CI only | |
+| conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 | | | | +1, +1, +1 (3 samples at tt) |
+| power (mW) | at most 7 | 2.23 to 2.24 | | | |
+| impulse (% of V_RT) | at most 5 | 1.11 | | | |
+| startup (us) | at most 5 | 1.25 | 1.30 | 1.10 | |
+| ct_pm_dm (deg) | at least 55 | 76.6 | 77.9 | 78.4 | |
+| ct_pm_cm (deg) | at least 55 | 64.6 | 62.8 | 67.4 | |
+| sc_pm (deg) | at least 55 | 78.3 | 81.3 | 80.3 | |
+| sc_settle (ns, to 1 %) | at most 11 | | 3.79 | | |
+| sc_settle_fine (ns, to 0.1 %, stretch) | at most 11 | | 7.41 | | |
+| testmode (codes) | -2 to 2 | +2 | 0 | +2 | +1 to +2 (3 samples at tt) |
+
+The conversion figure is the mean of 200 output bits (cycles 80 to 279, 16 cycles after the loop closes) minus
+the input, so one bit is 1 % of full scale. At tt the modulator gave 50, 101 and 149 ones for -0.5, 0 and +0.5 of
+full scale, with |y1| at most 0.32 V and |x2| at most 0.22 V. The R-DAC edge came 3.63 to 3.79 ns after the
+clock in closed loop. The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the
+prototype's full scale in that test. The sc_settle figures are the slower of the low and high MIM densities at
+ss, 1.62 V, -40 C.
+
+Two figures sit at the edge of their limits and are the first things to improve. At ss_cold the zero-input
+conversion gave 102 ones (+2 % FS). There the retiming delay grows to 4.8 to 5.6 ns and |y1| reaches 0.47 V, so
+the loop runs further from its design point. The RC-test count runs two codes above its prediction at tt and ff_hot.
+Each R-DAC leg charges about 42 fF of poly line capacitance when it switches, and its transmission gate is at
+mid-rail, so every ramp starts about 0.7 of a cycle late. A current-steering R-DAC leg or wider leg switches would
+remove most of that.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It judges
+every row of the specification on the benches of this repository, at the typical, slow-cold and fast-hot corners and
+under mismatch. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
+still has rows on the pending list, `signoff/pending`, which CI prints.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine with the PDK and the EDA tools installed:
+
+| Command | What it does |
+|---|---|
+| `make main` | Builds the netlists and the sequencer library, runs the whole modulator at tt for -0.5, 0 and +0.5 of full scale, and writes the mean bit densities and a plot to `build/main` |
+| `make check` | Builds everything from source, runs the tests and then `signoff run signoff/olesig.toml` whole. CI runs this through `.ci/run` |
+
+Both start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The tools themselves are
+ngspice 45 (with its Verilator shim for d_cosim), xschem, Verilator, Icarus Verilog, Yosys and `signoff`, with the
+SKY130 PDK under `$PDK_ROOT`.
+
+## Benches
+
+Each bench is an ngspice deck (or, for testmode, a script that writes its decks) with the sequencer acting through
+d_cosim wherever the whole modulator runs. Every run takes one thread. The times below are the wall time of one run
+on the 8-core design machine while seven other runs shared it, which is how `signoff run` loads the machine, so a
+run alone is faster.
+
+| Bench | What it simulates | Rows | Clock cycles | Time of one run |
+|---|---|---|---|---|
+| ct_ac | CT integrator, AC with the DM and CM loops broken, in both clock phases, with RC, DAC and Cs load | ct_pm_dm, ct_pm_cm | | 11 s |
+| sc_ac | SC integrator in the integrating phase | sc_pm | | 2 s |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine | 2 x 28 | 386 s |
+| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | none (block figures) | 11 | 108 s |
+| clock_gen | Phases, non-overlap, early lead and t_d | none (block figures) | 8 | 86 s |
+| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 810 s |
+| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 280 | 3540 s |
+| startup | Whole modulator from a 1 us supply ramp | startup | 240 | 2280 s |
+| testmode | R_pre,path and C_int of the CT integrator, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 2040 to 2930 s |
+
+The whole modulator was timed on 100 clock cycles at tt before the long benches were written, and took 7.2 CPU
+seconds a cycle with other runs on the machine. With the machine fully loaded the conversion bench takes 12.6 s a
+cycle. From these times a whole `signoff run` adds up to about 18 hours of single-thread runs (twelve conversion
+runs, six testmode runs, three startup runs and the rest), so CI is estimated at about 2.5 hours on 8 cores. That
+is well over the 30 minutes that CI aims at, and the whole-modulator benches are the cause. The long records
+(spectra and sweeps) belong to the model and are not in CI.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf cells: ct_ota, ct_integrator, sc_ota, sc_integrator, comparator, clock_gen |
+| `spice/olesig.spice` | Top level, hand-written, with the sequencer through d_cosim |
+| `rtl/` | The sequencer (SystemVerilog) and its d_cosim wrapper |
+| `olesig/` | Loop design script and the benches' measurements (Python) |
+| `benches/` | ngspice decks |
+| `signoff/` | The sign-off configuration, the specification's limits and the pending list |
+| `tests/` | Tests of the scripts, with their inputs in `tests/cases` |
+| `doc/` | Design review and design failures |
