@@ -23,13 +23,13 @@ DOUT = retiming flop output
 ## Results
 
 Every figure below comes from the schematic netlists (kit transistors, resistors and capacitors with junction areas
-and estimated wire loads, the sequencer in d_cosim), run by `signoff sim signoff/olesig.toml BENCH --corner C`.
-Nothing here comes from a model or an extracted layout yet. The complete set, at every corner and mismatch
-sample, is what `signoff run` prints in CI.
+and estimated wire loads, the sequencer in d_cosim), run by `signoff sim signoff/olesig.toml BENCH --corner C` and
+again by the whole `signoff run` of `.ci/run` on commit dfacf97, which gave the same figures. The ff_hot conversion
+figures come from that CI run alone. Nothing here comes from a model or an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Under mismatch |
 |---|---|---|---|---|---|
-| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | 0, +1, -1 | +1, +2, 0 | run in CI only | |
+| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | 0, +1, -1 | +1, +2, 0 | 0, 0, 0 | |
 | conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 | | | | +1, +1, +1 (3 samples at tt) |
 | power (mW) | at most 7 | 2.23 to 2.24 | | | |
 | impulse (% of V_RT) | at most 5 | 1.11 | | | |
@@ -94,12 +94,12 @@ run alone is faster.
 | startup | Whole modulator from a 1 us supply ramp | startup | 240 | 2280 s |
 | testmode | R_pre,path and C_int of the CT integrator, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 2040 to 2930 s |
 
-The whole modulator was timed on 100 clock cycles at tt before the long benches were written, and took 7.2 CPU
-seconds a cycle with other runs on the machine. With the machine fully loaded the conversion bench takes 12.6 s a
-cycle. From these times a whole `signoff run` adds up to about 18 hours of single-thread runs (twelve conversion
-runs, six testmode runs, three startup runs and the rest), so CI is estimated at about 2.5 hours on 8 cores. That
-is well over the 30 minutes that CI aims at, and the whole-modulator benches are the cause. The long records
-(spectra and sweeps) belong to the model and are not in CI.
+The whole modulator was timed on 100 clock cycles of the conversion deck at tt before the long benches were
+written, and took 7.2 CPU seconds a cycle with other runs on the machine. With the machine fully loaded the
+conversion bench takes 12.6 s a cycle. A whole `signoff run` holds about 18 hours of single-thread runs (twelve
+conversion runs, six testmode runs, three startup runs and the rest), and `.ci/run` on commit dfacf97 took 8518 s
+on 8 cores. That is well over the 30 minutes that CI aims at, and the whole-modulator benches are the cause. The
+long records (spectra and sweeps) belong to the model and are not in CI.
 
 ## Layout of the repository
 
