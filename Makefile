@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop test check signoff main clean
+.PHONY: all setup netlists cosim loop test check signoff main timing clean
 
 all: netlists cosim loop
 
@@ -62,6 +62,10 @@ signoff: all
 main: setup all
 	signoff sim signoff/olesig.toml conversion --corner tt --samples 0 | tee build/main.log
 	$(PYTHON) -m olesig.plots build/signoff/olesig.sim.conversion/spec/conversion build/main
+
+# CPU seconds a clock cycle of the whole modulator: the conversion deck cut to 100 cycles, alone at tt
+timing: setup all
+	$(PYTHON) -m olesig.timing --cycles 100 --out build/timing
 
 clean:
 	rm -rf build

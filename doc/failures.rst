@@ -3,6 +3,10 @@ Design failures
 
 Each entry is a failure met while building the modulator, with its cause and the fix that was kept.
 
+The figures below come from the schematic, in the block benches (ct_ac, sc_settle, comparator and clock_gen)
+and first whole-modulator runs made while each block was designed. Those runs were not kept, so the figures
+name no run, and the README's results replace them where the two differ.
+
 Sequencer outputs on the wrong nodes
    In the first co-simulation of a small counter the outputs appeared shifted by two places and the count never
    moved. The d_cosim shim for Verilator maps the first node of an instance's list to the most significant bit of
@@ -86,3 +90,11 @@ Whole-circuit runs twice as slow as needed
    The first whole-modulator decks gave .tran a print step of 50 ps, which ngspice also takes as the largest
    internal step, so every cycle cost at least 500 time points. The step is now 1 ns and the truncation-error
    control places the points at the clock edges.
+
+Sign-off run over two hours
+   The first whole ``signoff run`` took 8518 s on 8 cores, over the two hours that a CI run may take. The ngspice
+   counters of a 10-cycle conversion run at tt showed the cause: at the default charge tolerance (0.01 pC) the
+   step control followed femtocoulomb gate charges, and every clock cycle took about 310 accepted and 125
+   rejected time points. The whole-modulator decks now set KLU and a charge tolerance of 0.1 pC, which gives 145
+   and 50. With 0.3 pC the peak |y1| at ss_cold grew from 0.42 to 0.68 V, so the looser value was not kept.
+   The impulse bench keeps the default tolerance, because 0.1 pC moved its error from 1.2 to 1.9 % of V_RT.
