@@ -6,9 +6,8 @@ Olesig start-up: whole modulator (olesig) held in reset (mode 11) while the supp
 .include $ROOT/benches/olesig_bench.spice
 
 .save v(clk) v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.x2p) v(xdut.x2n)
-* KLU, and a charge tolerance of 0.1 pC in place of 0.01 pC. At the default, femtocoulomb gate charges set
-* the time step and the run takes twice as long. At tt the start-up time is 1.25 us with either.
-.options klu chgtol=1e-13
+* KLU, and a charge tolerance of 0.05 pC in place of 0.01 pC, as in the conversion deck
+.options klu chgtol=5e-14
 .tran 1n 6u
 
 .control

@@ -95,6 +95,10 @@ Sign-off run over two hours
    The first whole ``signoff run`` took 8518 s on 8 cores, over the two hours that a CI run may take. The ngspice
    counters of a 10-cycle conversion run at tt showed the cause: at the default charge tolerance (0.01 pC) the
    step control followed femtocoulomb gate charges, and every clock cycle took about 310 accepted and 125
-   rejected time points. The whole-modulator decks now set KLU and a charge tolerance of 0.1 pC, which gives 145
-   and 50. With 0.3 pC the peak |y1| at ss_cold grew from 0.42 to 0.68 V, so the looser value was not kept.
-   The impulse bench keeps the default tolerance, because 0.1 pC moved its error from 1.2 to 1.9 % of V_RT.
+   rejected time points. A tolerance of 0.1 pC halved them, but a conversion run at ss_cold then lost decisions.
+   With x2 at -0.22 V the comparator decided correctly, and a single 0.37 ns step across the CLKR edge threw the
+   retiming flop's master node back to the old bit. Over the window there were 2 such errors at 0.1 pC, 8 at
+   0.3 pC and none in the run at the default. The whole-modulator decks now set 0.05 pC (KLU as well, except in
+   the RC test, where KLU found no operating point at ss_cold), and the conversion run prints the count of wrong
+   decisions. The impulse bench keeps the default tolerance, because 0.1 pC moved its error from 1.2 to 1.9 %
+   of V_RT.

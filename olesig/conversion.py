@@ -12,7 +12,25 @@ LOOP_CLOSED_CYCLE = 64
 WINDOW_START = 80
 WINDOW_BITS = 200
 
+# A decision is wrong where x2 stood clearly on one side 1 ns before the clock rose and the bit that the cycle
+# drives shows the other side. x2 holds still then, and 10 mV is far above the comparator's offset and kickback.
+DECISION_LEAD = 1e-9
+DECISION_BAND = 10e-3
+
 COLUMNS = ("clk", "rst_n", "dout", "bit", "y1p", "y1n", "x2p", "x2n")
+
+
+def wrong_decisions(data, vdd, first, count):
+    """Cycles first .. first + count - 1 whose bit disagrees with the sign of x2 at their clock rise."""
+    rises, _ = waves.clock_edges(data, "clk", "rst_n", vdd)
+    if rises.size < first + count:
+        raise waves.WaveError(f"only {rises.size} clock rises, the check needs {first + count}")
+    cycles = np.arange(first, first + count)
+    time = data["time"]
+    x2 = waves.sample(time, data["x2p"] - data["x2n"], rises[cycles - 1] - DECISION_LEAD)
+    bit = waves.sample(time, data["bit"], rises[cycles] - DECISION_LEAD) > vdd / 2
+    clear = np.abs(x2) > DECISION_BAND
+    return int(np.sum(clear & ((x2 > 0) != bit)))
 
 
 def figures(data, vin, vdd):
@@ -34,6 +52,7 @@ def figures(data, vin, vdd):
     x2 = data["x2p"][window] - data["x2n"][window]
     result["peak_y1_v"] = float(np.max(np.abs(y1)))
     result["peak_x2_v"] = float(np.max(np.abs(x2)))
+    result["wrong_decisions"] = wrong_decisions(data, vdd, WINDOW_START, WINDOW_BITS)
     return result
 
 

@@ -151,8 +151,8 @@ def test_deck(header, netlist, stop_time):
         inline(ROOT / "benches" / "olesig_bench.spice"),
         ".save v(clk) v(rst_n) v(done) v(xdut.dacon) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2)"
         " v(count1) v(count0)",
-        # KLU and a 0.1 pC charge tolerance, as in the other whole-modulator decks
-        ".options klu chgtol=1e-13",
+        # The charge tolerance of the conversion deck. KLU found no operating point here at ss_cold.
+        ".options chgtol=5e-14",
         f".tran 1n {stop_time:.4g}",
         ".control",
         "set num_threads=1",

@@ -48,3 +48,34 @@ def test_main_needs_its_file_and_input(tmp_path, monkeypatch, capsys):
     assert conversion.main([str(tmp_path)]) == 1
     monkeypatch.delenv("SIGNOFF_VIN")
     assert conversion.main([str(tmp_path)]) == 1
+
+
+def decided_record(flip_cycles=(), small_cycles=(), sign=1.0):
+    """BIT follows the sign of x2 at each clock rise; x2 is turned over in flip_cycles and made 5 mV in small_cycles."""
+    record = modulator_record([1, 1, 0], cycles=290)
+    pattern = [1 if (k % 3) < 2 else 0 for k in range(290)]
+    levels = []
+    for k in range(1, 290):
+        level = 0.1 if pattern[k] else -0.1
+        if k + 1 in small_cycles:
+            level = -0.005 * np.sign(level)
+        if k + 1 in flip_cycles:
+            level = -level
+        levels.append(sign * level)
+    x2 = levels_from_edges(record["time"], [rise_time(k) for k in range(1, 290)], levels, 0.1)
+    record["x2p"], record["x2n"] = 0.9 + x2 / 2, 0.9 - x2 / 2
+    return record
+
+
+def test_wrong_decisions_counted():
+    assert conversion.figures(decided_record(), 0.0, VDD)["wrong_decisions"] == 0
+    assert conversion.figures(decided_record(flip_cycles=(100, 201)), 0.0, VDD)["wrong_decisions"] == 2
+    assert conversion.figures(decided_record(flip_cycles=(70, 281)), 0.0, VDD)["wrong_decisions"] == 0
+    assert conversion.figures(decided_record(small_cycles=(120, 121)), 0.0, VDD)["wrong_decisions"] == 0
+    assert conversion.figures(decided_record(sign=-1.0), 0.0, VDD)["wrong_decisions"] == 200
+
+
+def test_wrong_decisions_need_the_next_rise():
+    record = decided_record()
+    with pytest.raises(waves.WaveError):
+        conversion.wrong_decisions(record, VDD, 80, 290)
