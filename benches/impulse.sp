@@ -7,8 +7,8 @@ Olesig impulse test: whole modulator (olesig) with its sequencer forcing one DAC
 .include $ROOT/benches/olesig_bench.spice
 
 .save v(clk) v(rst_n) v(xdut.clkc) v(xdut.bit) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn)
-* KLU alone. The impulse figure rests on millivolts at x2, and the 0.1 pC charge tolerance of the other
-* whole-modulator decks moves it by 0.7 % of V_RT.
+* KLU alone, at the default charge tolerance. The impulse figure rests on millivolts at x2, and a 0.1 pC
+* tolerance moved it by 0.7 % of V_RT.
 .options klu
 .tran 1n 1850n
 

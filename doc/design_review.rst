@@ -46,7 +46,7 @@ run that covers the fix, and "not built yet" means that the covering part is on 
    * - R6. The CPU time of about 7,700 simulated clock cycles was never counted.
      - serious
      - The first netlist is timed on 100 cycles and every bench has its CPU time in the README.
-     - The README's bench table and the wall time that CI prints.
+     - ``make timing`` (100 cycles of the conversion deck), the README's bench table and the wall time that CI prints.
    * - R15. A live resonator leaks 0.3 % of y1 a cycle into the RC test, about 5 % of a count.
      - serious
      - RES_EN holds C_g in its zero state in the RC test. It stays on in the impulse test.

@@ -97,8 +97,9 @@ Sign-off run over two hours
    step control followed femtocoulomb gate charges, and every clock cycle took about 310 accepted and 125
    rejected time points. A tolerance of 0.1 pC halved them, but a conversion run at ss_cold then lost decisions.
    With x2 at -0.22 V the comparator decided correctly, and a single 0.37 ns step across the CLKR edge threw the
-   retiming flop's master node back to the old bit. Over the window there were 2 such errors at 0.1 pC, 8 at
-   0.3 pC and none in the run at the default. The whole-modulator decks now set 0.05 pC (KLU as well, except in
-   the RC test, where KLU found no operating point at ss_cold), and the conversion run prints the count of wrong
-   decisions. The impulse bench keeps the default tolerance, because 0.1 pC moved its error from 1.2 to 1.9 %
-   of V_RT.
+   retiming flop's master node back to the old bit. The zero-input run at ss_cold had 2 such errors in its window
+   at 0.1 pC and 8 at 0.3 pC, and a run at the default tolerance (ss_cold, -0.5 of full scale) had none. The
+   whole-modulator decks now set 0.05 pC, with KLU as well except in the RC test, where KLU failed to converge at
+   ss_cold. The conversion run prints its count of wrong decisions, and it was 0 in all twelve conversion runs of
+   the sign-off, which now takes 5266 s. The impulse bench keeps the default tolerance, because 0.1 pC moved its
+   error from 1.2 to 1.9 % of V_RT.

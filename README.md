@@ -23,37 +23,42 @@ DOUT = retiming flop output
 ## Results
 
 Every figure below comes from the schematic netlists (kit transistors, resistors and capacitors with junction areas
-and estimated wire loads, the sequencer in d_cosim), run by `signoff sim signoff/olesig.toml BENCH --corner C` and
-again by the whole `signoff run` of `.ci/run` on commit dfacf97, which gave the same figures. The ff_hot conversion
-figures come from that CI run alone. Nothing here comes from a model or an extracted layout yet.
+and estimated wire loads, the sequencer in d_cosim), in the whole `signoff run` of `.ci/run` on commit fde141b in
+a fresh clone. Nothing here comes from a model or an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Under mismatch |
 |---|---|---|---|---|---|
-| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | 0, +1, -1 | +1, +2, 0 | 0, 0, 0 | |
-| conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 | | | | +1, +1, +1 (3 samples at tt) |
+| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | +1, +1, -1 | +2, +2, 0 | +1, +1, 0 | |
+| conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 | | | | 0, 0, +1 (3 samples at tt) |
 | power (mW) | at most 7 | 2.23 to 2.24 | | | |
-| impulse (% of V_RT) | at most 5 | 1.11 | | | |
+| impulse (% of V_RT) | at most 5 | 1.20 | | | |
 | startup (us) | at most 5 | 1.25 | 1.30 | 1.10 | |
 | ct_pm_dm (deg) | at least 55 | 76.6 | 77.9 | 78.4 | |
 | ct_pm_cm (deg) | at least 55 | 64.6 | 62.8 | 67.4 | |
 | sc_pm (deg) | at least 55 | 78.3 | 81.3 | 80.3 | |
 | sc_settle (ns, to 1 %) | at most 11 | | 3.79 | | |
 | sc_settle_fine (ns, to 0.1 %, stretch) | at most 11 | | 7.41 | | |
-| testmode (codes) | -2 to 2 | +2 | 0 | +2 | +1 to +2 (3 samples at tt) |
+| testmode (codes) | -2 to 2 | +2 | 0 | +2 | +2, +1, +2 (3 samples at tt) |
 
 The conversion figure is the mean of 200 output bits (cycles 80 to 279, 16 cycles after the loop closes) minus
-the input, so one bit is 1 % of full scale. At tt the modulator gave 50, 101 and 149 ones for -0.5, 0 and +0.5 of
-full scale, with |y1| at most 0.32 V and |x2| at most 0.22 V. The R-DAC edge came 3.63 to 3.79 ns after the
-clock in closed loop. The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the
+the input, so one bit is 1 % of full scale. At tt the modulator gave 51, 101 and 149 ones for -0.5, 0 and +0.5 of
+full scale, with |y1| at most 0.31 V and |x2| at most 0.21 V. The R-DAC edge came 3.61 to 3.79 ns after the
+clock in closed loop (3.07 to 3.15 ns at ff_hot, 4.75 to 5.56 ns at ss_cold). Each conversion run also counts the
+cycles whose bit disagrees with the sign of x2 at the decision, where x2 is more than 10 mV from zero. The count
+was 0 in every run. The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the
 prototype's full scale in that test. The sc_settle figures are the slower of the low and high MIM densities at
 ss, 1.62 V, -40 C.
 
-Two figures sit at the edge of their limits and are the first things to improve. At ss_cold the zero-input
-conversion gave 102 ones (+2 % FS). There the retiming delay grows to 4.8 to 5.6 ns and |y1| reaches 0.47 V, so
-the loop runs further from its design point. The RC-test count runs two codes above its prediction at tt and ff_hot.
-Each R-DAC leg charges about 42 fF of poly line capacitance when it switches, and its transmission gate is at
-mid-rail, so every ramp starts about 0.7 of a cycle late. A current-steering R-DAC leg or wider leg switches would
-remove most of that.
+The whole-modulator runs use KLU and a charge tolerance of 0.05 pC in place of ngspice's 0.01 pC, because the
+whole sign-off ran past two hours at the default. The impulse bench keeps the default. The design failures
+document (section "Sign-off run over two hours") gives the runs behind that choice.
+
+Two figures sit at the edge of their limits and are the first things to improve. At ss_cold the conversion gave
+52 and 102 ones at -0.5 and 0 (+2 % FS). There the retiming delay grows to 4.8 to 5.6 ns and |y1| reaches 0.42 V,
+so the loop runs further from its design point. The RC-test count runs two codes above its prediction at tt and
+ff_hot. Each R-DAC leg charges about 42 fF of poly line capacitance when it switches, and its transmission gate is
+at mid-rail, so every ramp starts about 0.7 of a cycle late. A current-steering R-DAC leg or wider leg switches
+would remove most of that.
 
 ## Sign-off
 
@@ -64,14 +69,16 @@ still has rows on the pending list, `signoff/pending`, which CI prints.
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine with the PDK and the EDA tools installed:
+`make main` and `make check` each do all the set-up on a fresh machine with the PDK and the EDA tools installed,
+and `make timing` measures the CPU time of the whole modulator:
 
 | Command | What it does |
 |---|---|
 | `make main` | Builds the netlists and the sequencer library, runs the whole modulator at tt for -0.5, 0 and +0.5 of full scale, and writes the mean bit densities and a plot to `build/main` |
+| `make timing` | Runs the conversion deck cut to 100 clock cycles at tt and prints its CPU seconds a cycle |
 | `make check` | Builds everything from source, runs the tests and then `signoff run signoff/olesig.toml` whole. CI runs this through `.ci/run` |
 
-Both start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The tools themselves are
+All three start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The tools themselves are
 ngspice 45 (with its Verilator shim for d_cosim), xschem, Verilator, Icarus Verilog, Yosys and `signoff`, with the
 SKY130 PDK under `$PDK_ROOT`.
 
@@ -79,27 +86,30 @@ SKY130 PDK under `$PDK_ROOT`.
 
 Each bench is an ngspice deck (or, for testmode, a script that writes its decks) with the sequencer acting through
 d_cosim wherever the whole modulator runs. Every run takes one thread. The times below are the wall time of one run
-on the 8-core design machine while seven other runs shared it, which is how `signoff run` loads the machine, so a
-run alone is faster.
+in the CI run on commit fde141b, on the 8-core design machine with seven other runs beside it, which is how
+`signoff run` loads the machine, so a run alone is faster.
 
 | Bench | What it simulates | Rows | Clock cycles | Time of one run |
 |---|---|---|---|---|
-| ct_ac | CT integrator, AC with the DM and CM loops broken, in both clock phases, with RC, DAC and Cs load | ct_pm_dm, ct_pm_cm | | 11 s |
+| ct_ac | CT integrator, AC with the DM and CM loops broken, in both clock phases, with RC, DAC and Cs load | ct_pm_dm, ct_pm_cm | | 8 to 11 s |
 | sc_ac | SC integrator in the integrating phase | sc_pm | | 2 s |
-| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine | 2 x 28 | 386 s |
-| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | none (block figures) | 11 | 108 s |
-| clock_gen | Phases, non-overlap, early lead and t_d | none (block figures) | 8 | 86 s |
-| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 810 s |
-| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 280 | 3540 s |
-| startup | Whole modulator from a 1 us supply ramp | startup | 240 | 2280 s |
-| testmode | R_pre,path and C_int of the CT integrator, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 2040 to 2930 s |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine | 2 x 28 | 499 s |
+| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | none (block figures) | 11 | not run by `signoff run` (108 s in an earlier run) |
+| clock_gen | Phases, non-overlap, early lead and t_d | none (block figures) | 8 | not run by `signoff run` (86 s in an earlier run) |
+| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 762 s |
+| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 280 | 1776 to 2035 s |
+| startup | Whole modulator from a 1 us supply ramp | startup | 240 | 1165 to 1239 s |
+| testmode | R_pre,path and C_int of the CT integrator, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 1514 to 1769 s |
 
-The whole modulator was timed on 100 clock cycles of the conversion deck at tt before the long benches were
-written, and took 7.2 CPU seconds a cycle with other runs on the machine. With the machine fully loaded the
-conversion bench takes 12.6 s a cycle. A whole `signoff run` holds about 18 hours of single-thread runs (twelve
-conversion runs, six testmode runs, three startup runs and the rest), and `.ci/run` on commit dfacf97 took 8518 s
-on 8 cores. That is well over the 30 minutes that CI aims at, and the whole-modulator benches are the cause. The
-long records (spectra and sweeps) belong to the model and are not in CI.
+`make timing` runs the conversion deck cut to 100 clock cycles at tt, alone, and prints the CPU time. It gave
+3.86 CPU seconds a cycle (386 s for 100 cycles, operating point and model loading included), run alone after
+the CI run below. An earlier 100-cycle run at the default charge tolerance, with other runs on the machine, took
+7.2 CPU seconds a cycle. A whole `signoff run` holds about 10.5 hours of single-thread runs (twelve conversion
+runs, six testmode runs, three startup runs and the rest), and `.ci/run` on commit fde141b took 5266 s on 8
+cores. That is within the two hours that a CI run may take, and still over the 30 minutes that CI aims at,
+because of the whole-modulator benches. On a 2-core machine the same run would take roughly four times as long,
+which is an estimate from these run times and was not measured. The long records (spectra and sweeps) belong to
+the model and are not in CI.
 
 ## Layout of the repository
 
