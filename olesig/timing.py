@@ -5,8 +5,9 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
+
+from olesig.testmode import TestModeError, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 25e-9
@@ -79,13 +80,10 @@ def main(argv=None):
         return 1
 
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / "timing.sp").write_text(deck)
-    with open(args.out / "timing.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "timing.sp"], cwd=args.out, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (args.out / "timing.log").read_text()
-    if status != 0 or re.search(r"^\s*Error", text, re.M | re.I):
-        print(f"timing: ngspice failed; see {args.out / 'timing.log'}", file=sys.stderr)
+    try:
+        run_ngspice(deck, args.out, "timing")
+    except TestModeError as error:
+        print(f"timing: {error}", file=sys.stderr)
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
