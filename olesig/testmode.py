@@ -115,7 +115,7 @@ vrefn vrefn 0 0.8415
 ibias vdd ibias 10u
 vhigh high 0 {{vdd}}
 xct vdd 0 ibias ib_sc vcm vcm vcm vrefp vrefn vtp vtn y1p y1n x2p x2n 0 high 0 high
-+ 0 high 0 high 0 0 0 ct_integrator
++ 0 high 0 high 0 0 0 y1p y1n ct_cm ct_cm ct_integrator
 vib ib_sc_load ib_sc 0
 rib vdd ib_sc_load 50k
 cx2p x2p 0 1p

@@ -8,8 +8,9 @@
 xclock VDD VSS CLK phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc clkr clock_gen
 
 * first integrator, active RC
+* The OTA outputs and the CMFB loop are pins of the cell, joined here.
 xct VDD VSS IBIAS ib_sc INP INN VCM VREFP VREFN VTP VTN y1p y1n x2p x2n phi1 phi1b phi2 phi2b
-+ bit bitb dacon prer in_en t_swap res_en ct_integrator
++ bit bitb dacon prer in_en t_swap res_en y1p y1n ct_cm ct_cm ct_integrator
 
 * second integrator, switched capacitor
 xsc VDD VSS ib_sc y1p y1n x2p x2n VCM VREFP VREFN phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkr

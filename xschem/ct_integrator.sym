@@ -37,6 +37,10 @@ B 5 -122.5 387.5 -117.5 392.5 {name=PRER dir=in}
 B 5 -122.5 407.5 -117.5 412.5 {name=IN_EN dir=in}
 B 5 -122.5 427.5 -117.5 432.5 {name=T_SWAP dir=in}
 B 5 -122.5 447.5 -117.5 452.5 {name=RES_EN dir=in}
+B 5 117.5 67.5 122.5 72.5 {name=OTA_OUTP dir=out}
+B 5 117.5 87.5 122.5 92.5 {name=OTA_OUTN dir=out}
+B 5 117.5 107.5 122.5 112.5 {name=CM_OUT dir=out}
+B 5 117.5 127.5 122.5 132.5 {name=CM_IN dir=in}
 L 4 -120 10 -100 10 {}
 T {VDD} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
@@ -89,5 +93,13 @@ L 4 -120 430 -100 430 {}
 T {T_SWAP} -95 424 0 0 0.2 0.2 {}
 L 4 -120 450 -100 450 {}
 T {RES_EN} -95 444 0 0 0.2 0.2 {}
+L 4 100 70 120 70 {}
+T {OTA_OUTP} 95 64 0 1 0.2 0.2 {}
+L 4 100 90 120 90 {}
+T {OTA_OUTN} 95 84 0 1 0.2 0.2 {}
+L 4 100 110 120 110 {}
+T {CM_OUT} 95 104 0 1 0.2 0.2 {}
+L 4 100 130 120 130 {}
+T {CM_IN} 95 124 0 1 0.2 0.2 {}
 T {@symname} -60 485 0 0 0.3 0.3 {}
 T {@name} -60 -35 0 0 0.25 0.25 {}
