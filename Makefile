@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop test check signoff main timing clean
+.PHONY: all setup netlists cosim loop test check signoff main timing crossed clean
 
 all: netlists cosim loop
 
@@ -66,6 +66,17 @@ main: setup all
 # CPU seconds a clock cycle of the whole modulator: the conversion deck cut to 100 cycles, alone at tt
 timing: setup all
 	$(PYTHON) -m olesig.timing --cycles 100 --out build/timing
+
+# Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed
+CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_high ff_hot_rc_low
+CROSSED_BENCHES := ct_ac sc_ac comparator clock_gen
+crossed: setup all
+	@mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim records/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench $$corner: failed, see build/crossed/$$bench.$$corner.log"; \
+	  grep -h "^$$bench $$corner:" build/crossed/$$bench.$$corner.log || true; \
+	done; done | tee build/crossed/summary.txt
 
 clean:
 	rm -rf build

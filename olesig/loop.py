@@ -163,6 +163,54 @@ def trim_table(tau, counts=range(0, 256)):
     return table
 
 
+def loop_bits(vin, count, rc=1.0, a2_dac=None, tau=None, a1=A1, c1=C1, g=G):
+    """Bits (+-1) of the CT/DT loop from a zero state, with the R-DAC pulse split at tau and RC scaled by rc.
+
+    Over each period y1 gains a1/rc of the input, tau of the previous bit's pulse and 1 - tau of the new one. The
+    resonator packet of x2[k] reaches y1 one sample later, as in hybrid_pulse_response.
+    """
+    if rc <= 0.0 or count <= 0:
+        raise LoopError(f"no loop run for rc {rc} and {count} bits")
+    if tau is None:
+        tau = 0.5 + T_D / PERIOD
+    if a2_dac is None:
+        a2_dac = A2 - c1 * a1 * (1.0 - tau)
+    gain = a1 / rc
+    integral = resonator = x2 = 0.0
+    previous = 0.0
+    bits = np.empty(count)
+    for k in range(count):
+        bit = 1.0 if x2 >= 0.0 else -1.0
+        integral += gain * (vin - (1.0 - tau) * bit - tau * previous)
+        y1 = integral + resonator
+        resonator -= g * x2
+        x2 += c1 * y1 - a2_dac * bit
+        bits[k] = bit
+        previous = bit
+    return bits
+
+
+# Conversion window of the transistor bench, counted from the first bit after the loop closes
+WINDOW_FIRST_BIT = 15
+WINDOW_BITS = 200
+CORNER_RC = {"tt": 1.0, "ss_cold": 0.74, "ff_hot": 1.35}
+CONVERSION_INPUTS = (-0.5, 0.0, 0.5)
+
+
+def conversion_error_pct(vin, rc=1.0, trim_code=3, tau=None):
+    """Mean of the bench's 200-bit window minus the input, in % of full scale, for the DT loop."""
+    design_tau = 0.5 + T_D / PERIOD
+    if tau is None:
+        tau = design_tau
+    if not 0 <= trim_code < TRIM_CODES:
+        raise LoopError(f"trim code {trim_code} out of range")
+    if not -1.0 <= vin <= 1.0:
+        raise LoopError(f"input {vin} lies outside full scale")
+    a2_dac = trim_ladder(design_tau)[trim_code]
+    bits = loop_bits(vin, WINDOW_FIRST_BIT + WINDOW_BITS, rc, a2_dac, tau)
+    return 100.0 * (float(np.mean(bits[WINDOW_FIRST_BIT:])) - vin)
+
+
 def resistor_unit_length(resistance, width=1.0, temperature=27.0):
     """Drawn length in um of one res_high_po unit that gives resistance at the typical corner."""
     width_eff = width + RES_WIDTH_ADD
@@ -221,6 +269,8 @@ def design(t_d=T_D, t_ota=0.0):
         "v_rt": V_RT,
         "ramp_count_nominal": ramp_count(1.0, tau),
         "pulse_response": prototype_pulse_response(8).tolist(),
+        "conversion_error_pct_fs": {corner: {str(vin): conversion_error_pct(vin, rc) for vin in CONVERSION_INPUTS}
+                                    for corner, rc in CORNER_RC.items()},
     }
 
 
@@ -238,6 +288,9 @@ def main(argv=None):
     for key in ("a1", "a2_dac", "r_ohm", "r_unit_length_um", "c_int_f", "c_int_side_um", "cs_f", "cf2_f", "c_g_f",
                 "c_dac_base_f", "c_dac_step_f", "trim_nominal_code", "ntf_zero_hz", "ramp_count_nominal"):
         print(f"{key} = {values[key]:.6g}")
+    for corner, errors in values["conversion_error_pct_fs"].items():
+        for vin, error in errors.items():
+            print(f"conversion_error_pct_fs {corner} vin {vin} = {error:.6g}")
     return 0
 
 

@@ -99,3 +99,52 @@ def test_writes_its_values(tmp_path):
     assert loop.main(["--out", str(tmp_path)]) == 0
     text = (tmp_path / "loop.json").read_text()
     assert '"c_int_f"' in text and '"trim_table"' in text
+
+
+def prototype_bits(vin, count):
+    x1 = x2 = 0.0
+    bits = []
+    for _ in range(count):
+        v = 1.0 if x2 >= 0.0 else -1.0
+        x1, x2 = x1 + loop.A1 * (vin - v) - loop.G * x2, x2 + loop.C1 * x1 - loop.A2 * v
+        bits.append(v)
+    return np.array(bits)
+
+
+def test_loop_with_a_full_period_delay_is_the_prototype():
+    assert np.array_equal(loop.loop_bits(0.0, 400, tau=1.0, a2_dac=loop.A2), prototype_bits(0.0, 400))
+
+
+def test_long_run_mean_follows_the_input():
+    # The resonator leaves the DC signal gain about 0.7 % short of 1 in the prototype as well
+    for vin in (-0.5, 0.3, 0.5):
+        bits = loop.loop_bits(vin, 20000)
+        assert np.mean(bits) == pytest.approx(vin, abs=5e-3)
+        assert np.mean(bits) == pytest.approx(np.mean(prototype_bits(vin, 20000)), abs=1e-3)
+
+
+def test_long_run_mean_follows_the_input_at_rc_extremes():
+    for rc in (0.72, 1.39):
+        assert np.mean(loop.loop_bits(-0.4, 20000, rc=rc)) == pytest.approx(-0.4, abs=5e-3)
+
+
+def test_conversion_window_is_200_bits_of_one_percent():
+    for vin in loop.CONVERSION_INPUTS:
+        error = loop.conversion_error_pct(vin)
+        assert error == pytest.approx(round(error), abs=1e-9)
+        assert abs(error) <= 2
+
+
+def test_window_counts_from_the_first_loop_bit():
+    bits = loop.loop_bits(0.25, loop.WINDOW_FIRST_BIT + loop.WINDOW_BITS)
+    expected = 100.0 * (np.mean(bits[15:215]) - 0.25)
+    assert loop.conversion_error_pct(0.25) == pytest.approx(expected)
+
+
+def test_conversion_rejects_bad_inputs():
+    with pytest.raises(loop.LoopError):
+        loop.conversion_error_pct(1.5)
+    with pytest.raises(loop.LoopError):
+        loop.conversion_error_pct(0.0, rc=0.0)
+    with pytest.raises(loop.LoopError):
+        loop.conversion_error_pct(0.0, trim_code=8)
