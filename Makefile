@@ -75,7 +75,8 @@ crossed: setup all
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim records/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
 	    || echo "$$bench $$corner: failed, see build/crossed/$$bench.$$corner.log"; \
-	  grep -h "^$$bench $$corner:" build/crossed/$$bench.$$corner.log || true; \
+	  cp build/signoff/crossed.sim.$$bench/spec/$$bench/*/run.log build/crossed/$$bench.$$corner.run.log; \
+	  echo "$$bench $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$$bench.$$corner.run.log | tr -d ' ' | tr '\n' ' '); \
 	done; done | tee build/crossed/summary.txt
 
 clean:
