@@ -554,98 +554,3 @@ C {lab_pin.sym} 2260 1790 0 0 {name=l114 sig_type=std_logic lab=CMO}
 C {lab_pin.sym} 2300 1820 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 1790 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {CMO diode, 1/4 of M9} 2340 1835 0 0 0.2 0.2 {}
-T {estimated wire loads and plate parasitics} 540 2060 0 0 0.35 0.35 {}
-C {capa.sym} 600 2170 0 0 {name=C5
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 600 2140 0 1 {name=l117 sig_type=std_logic lab=VOP}
-C {lab_pin.sym} 600 2200 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {output wiring} 660 2215 0 0 0.2 0.2 {}
-C {capa.sym} 1020 2170 0 0 {name=C6
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1020 2140 0 1 {name=l119 sig_type=std_logic lab=VON}
-C {lab_pin.sym} 1020 2200 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {capa.sym} 1440 2170 0 0 {name=C7
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1440 2140 0 1 {name=l121 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1440 2200 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {first-stage output wiring} 1500 2215 0 0 0.2 0.2 {}
-C {capa.sym} 1860 2170 0 0 {name=C8
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1860 2140 0 1 {name=l123 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1860 2200 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {capa.sym} 2280 2170 0 0 {name=C9
-m=1
-value=14f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2280 2140 0 1 {name=l125 sig_type=std_logic lab=z1}
-C {lab_pin.sym} 2280 2200 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {C1 bottom plate, 400 um2} 2340 2215 0 0 0.2 0.2 {}
-C {capa.sym} 2700 2170 0 0 {name=C10
-m=1
-value=14f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2700 2140 0 1 {name=l127 sig_type=std_logic lab=z2}
-C {lab_pin.sym} 2700 2200 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {C2 bottom plate} 2760 2215 0 0 0.2 0.2 {}
-C {capa.sym} 600 2430 0 0 {name=C11
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 600 2400 0 1 {name=l129 sig_type=std_logic lab=VOP}
-C {lab_pin.sym} 600 2460 0 1 {name=l130 sig_type=std_logic lab=VSS}
-T {C3 bottom plate} 660 2475 0 0 0.2 0.2 {}
-C {capa.sym} 1020 2430 0 0 {name=C12
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1020 2400 0 1 {name=l131 sig_type=std_logic lab=VON}
-C {lab_pin.sym} 1020 2460 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {C4 bottom plate} 1080 2475 0 0 0.2 0.2 {}
-C {capa.sym} 1440 2430 0 0 {name=C13
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1440 2400 0 1 {name=l133 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1440 2460 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {bias line to M16 and M17} 1500 2475 0 0 0.2 0.2 {}
-C {capa.sym} 1860 2430 0 0 {name=C14
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1860 2400 0 1 {name=l135 sig_type=std_logic lab=vbl}
-C {lab_pin.sym} 1860 2460 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {bias line to M12 and M13} 1920 2475 0 0 0.2 0.2 {}
-C {capa.sym} 2280 2430 0 0 {name=C15
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2280 2400 0 1 {name=l137 sig_type=std_logic lab=CMO}
-C {lab_pin.sym} 2280 2460 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {CMO to M9} 2340 2475 0 0 0.2 0.2 {}
-C {capa.sym} 2700 2430 0 0 {name=C16
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2700 2400 0 1 {name=l139 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2700 2460 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {tail wiring} 2760 2475 0 0 0.2 0.2 {}
