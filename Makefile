@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop test check signoff main timing clean
+.PHONY: all setup netlists cosim loop layout test check signoff main timing clean
 
 all: netlists cosim loop
 
@@ -46,6 +46,18 @@ $(COSIM): rtl/olesig_sequencer.sv rtl/olesig_cosim.v
 
 loop:
 	$(PYTHON) -m olesig.loop --out build/loop
+
+# The drawn core: Magic writes build/layout/ct_integrator.gds from the netlists
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/ct_integrator.gds
+
+build/layout/ct_integrator.gds: layout/ct_integrator.tcl build/netlist/ct_integrator.spice build/netlist/ct_ota.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ct_integrator.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^cell ct_integrator:' build/layout/magic.log || { grep -i -m5 'error' build/layout/magic.log; exit 1; }
+	@grep '^cell ct_integrator:' build/layout/magic.log
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,646 @@
+# CT integrator layout, drawn from the netlists in build/netlist with the kit's device generators.
+# Run from build/layout: every device is a single-finger generator cell in a row, each row has a routing
+# channel below (gates, resistor bottoms) and above (drains, sources, resistor tops, guard rings), channels
+# carry metal3 tracks reached by metal2 stubs, and nets that leave a channel climb metal4 columns on the right.
+
+set netdir ../netlist
+set top ct_integrator
+
+# Geometry in internal units of 5 nm
+proc u {value} { expr {int(round($value * 200.0))} }
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Netlists
+proc read_subckt {file} {
+    set text [open $file]
+    set lines {}
+    foreach line [split [read $text] "\n"] {
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {[string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    close $text
+    set ports {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {[string toupper [string index $line 0]] ne "X"} { continue }
+        set index [lsearch -regexp $words {^(sky130_fd_pr__|ct_ota$)}]
+        if {$index < 0} { continue }
+        set params {}
+        foreach key {W L nf MF} {
+            if {[regexp " $key=(\[0-9.eE+-\]+)" $line -> value]} { dict set params $key $value }
+        }
+        lappend devices [list [lindex $words 0] [lindex $words $index] [lrange $words 1 [expr {$index - 1}]] $params]
+    }
+    return [list $ports $devices]
+}
+
+lassign [read_subckt $netdir/$top.spice] ports top_devices
+lassign [read_subckt $netdir/ct_ota.spice] ota_ports ota_devices
+
+# Flat device table: name -> {model nets params}, the OTA's inner nets prefixed as in extraction
+set devices [dict create]
+foreach device $top_devices {
+    lassign $device name model nets params
+    if {$model ne "ct_ota"} {
+        dict set devices $name [list $model $nets $params]
+        continue
+    }
+    set map [dict create]
+    foreach port $ota_ports net $nets { dict set map $port $net }
+    foreach inner $ota_devices {
+        lassign $inner iname imodel inets iparams
+        set mapped {}
+        foreach net $inets {
+            lappend mapped [expr {[dict exists $map $net] ? [dict get $map $net] : "${name}_$net"}]
+        }
+        dict set devices $name.$iname [list $imodel $mapped $iparams]
+    }
+}
+
+proc model_of {name} { lindex [dict get $::devices $name] 0 }
+proc nets_of {name} { lindex [dict get $::devices $name] 1 }
+proc param {name key {default 1}} {
+    set params [lindex [dict get $::devices $name] 2]
+    expr {[dict exists $params $key] ? [dict get $params $key] : $default}
+}
+
+# Generator cells, one per parameter set, with their layout read back from the saved .mag
+set made [dict create]
+proc make_cell {generator args} {
+    set key [list $generator {*}$args]
+    if {[dict exists $::made $key]} { return [dict get $::made $key] }
+    set cell [magic::gencell_makecell sky130::$generator {*}$args]
+    load $cell
+    save $cell
+    load $::top
+    set layers [dict create]
+    set file [open $cell.mag]
+    set layer ""
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $file
+    set info [list $cell $layers]
+    dict set ::made $key $info
+    return $info
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        if {$a < $x1} {set x1 $a}; if {$b < $y1} {set y1 $b}
+        if {$c > $x2} {set x2 $c}; if {$d > $y2} {set y2 $d}
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+
+proc cell_bounds {layers} {
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer ni {checkpaint properties labels end}} { lappend all {*}$rects }
+    }
+    return [bounds $all]
+}
+
+# Touching metal1 pieces merged into shapes, each as its bounding box
+proc shapes {rects} {
+    set groups {}
+    foreach r $rects {
+        set merged [list $r]
+        set rest {}
+        foreach g $groups {
+            lassign [bounds $g] gx1 gy1 gx2 gy2
+            lassign $r x1 y1 x2 y2
+            set touch 0
+            foreach s $g {
+                lassign $s a b c d
+                if {$a <= $x2 && $c >= $x1 && $b <= $y2 && $d >= $y1} { set touch 1; break }
+            }
+            if {$touch} { lappend merged {*}$g } else { lappend rest $g }
+        }
+        set groups [concat $rest [list $merged]]
+    }
+    set result {}
+    foreach g $groups { lappend result [bounds $g] }
+    return $result
+}
+
+proc center_x {b} { expr {([lindex $b 0] + [lindex $b 2]) / 2} }
+proc center_y {b} { expr {([lindex $b 1] + [lindex $b 3]) / 2} }
+
+# Terminal records: net side x y, with the paint that joins the device to its stub.
+# A stub starts at y and runs up or down to its track.
+proc via1_up {net x top} {
+    list $net up $x [expr {$top - 64}] [list \
+        [list metal1 [expr {$x - 26}] [expr {$top - 64}] [expr {$x + 26}] $top] \
+        [list via1 [expr {$x - 26}] [expr {$top - 58}] [expr {$x + 26}] [expr {$top - 6}]]]
+}
+proc via1_down {net x top} {
+    list $net down $x $top [list \
+        [list metal1 [expr {$x - 26}] [expr {$top - 64}] [expr {$x + 26}] $top] \
+        [list via1 [expr {$x - 26}] [expr {$top - 58}] [expr {$x + 26}] [expr {$top - 6}]]]
+}
+proc via1_bottom_down {net x bottom} {
+    list $net down $x [expr {$bottom + 64}] [list \
+        [list metal1 [expr {$x - 26}] $bottom [expr {$x + 26}] [expr {$bottom + 64}]] \
+        [list via1 [expr {$x - 26}] [expr {$bottom + 6}] [expr {$x + 26}] [expr {$bottom + 58}]]]
+}
+
+# One transistor finger: drain and source up, gate down, guard ring (bulk) up from its left side
+proc mos_finger {model w l nets} {
+    lassign $nets drain gate source bulk
+    set generator sky130_fd_pr__$model
+    lassign [make_cell $generator w $w l $l nf 1 topc 0 botc 1 viagl 100 viagt 0] cell layers
+    set metal [lsort -integer -index 0 [shapes [dict get $layers metal1]]]
+    set guard [lindex $metal 0]
+    set rest [lsort -integer -index 1 [lrange $metal 1 end]]
+    set poly [lindex $rest 0]
+    lassign [lsort -integer -index 0 [lrange $rest 1 end]] left right
+    set terminals [list \
+        [via1_up $drain [center_x $left] [lindex $left 3]] \
+        [via1_up $source [center_x $right] [lindex $right 3]] \
+        [via1_down $gate [center_x $poly] [lindex $poly 3]] \
+        [via1_up $bulk [center_x $guard] [lindex $guard 3]]]
+    return [list $cell [cell_bounds $layers] $terminals]
+}
+
+# A resistor array: each unit's first net on top, second at the bottom
+proc res_array {w l units} {
+    lassign [make_cell sky130_fd_pr__res_high_po_0p35 w $w l $l nx [llength $units] \
+        guard 1 viagl 100 viagt 0] cell layers
+    set metal [lsort -integer -index 0 [shapes [dict get $layers metal1]]]
+    set guard [lindex $metal 0]
+    set tops {}; set bottoms {}
+    foreach shape [lrange $metal 1 end] {
+        if {[center_y $shape] > 0} { lappend tops $shape } else { lappend bottoms $shape }
+    }
+    set terminals [list [via1_up VSS [center_x $guard] [lindex $guard 3]]]
+    foreach unit $units t [lsort -integer -index 0 $tops] b [lsort -integer -index 0 $bottoms] {
+        lassign $unit upper lower
+        lappend terminals [via1_up $upper [center_x $t] [lindex $t 3]]
+        lappend terminals [via1_bottom_down $lower [center_x $b] [lindex $b 1]]
+    }
+    return [list $cell [cell_bounds $layers] $terminals]
+}
+
+# MIM unit: top plate through a metal4 tab and a via stack below the bottom plate, bottom plate
+# through via2 in its wide right margin. Both leave downward on metal2.
+proc mim_unit {side top bottom {dummy 0}} {
+    lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny 1] cell layers
+    set cap [bounds [dict get $layers mimcap]]
+    set plate [bounds [dict get $layers metal3]]
+    lassign $cap cx1 cy1 cx2 cy2
+    lassign $plate px1 py1 px2 py2
+    set terminals {}
+    set bx [expr {$cx2 + 45 + 28}]
+    lappend terminals [list $bottom down $bx [expr {$py1 + 85}] [list \
+        [list via2 [expr {$bx - 28}] [expr {$py1 + 20}] [expr {$bx + 28}] [expr {$py1 + 76}]]]]
+    if {!$dummy} {
+        set tx [expr {($cx1 + $cx2) / 2}]
+        set padtop [expr {$cy1 - 280}]
+        lappend terminals [list $top down $tx [expr {$padtop - 119}] [list \
+            [list metal4 [expr {$tx - 60}] [expr {$padtop - 90}] [expr {$tx + 60}] [expr {$cy1 + 200}]] \
+            [list metal3 [expr {$tx - 60}] [expr {$padtop - 200}] [expr {$tx + 60}] $padtop] \
+            [list via3 [expr {$tx - 32}] [expr {$padtop - 76}] [expr {$tx + 32}] [expr {$padtop - 12}]] \
+            [list via2 [expr {$tx - 28}] [expr {$padtop - 184}] [expr {$tx + 28}] [expr {$padtop - 128}]]]]
+    }
+    return [list $cell [cell_bounds $layers] $terminals $cap $plate]
+}
+
+# Rows
+proc fingers {name} {
+    set model [string map {sky130_fd_pr__ ""} [model_of $name]]
+    set nf [param $name nf 1]
+    set w [expr {double([param $name W]) / $nf}]
+    set result {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend result [list mos $model $w [param $name L] [nets_of $name]]
+    }
+    set ::taken($name) 1
+    return $result
+}
+
+proc pick {pattern {filter {}}} {
+    set result {}
+    foreach name [dict keys $::devices] {
+        if {[info exists ::taken($name)] || ![string match $pattern $name]} { continue }
+        if {$filter ne {} && ![apply $filter $name]} { continue }
+        lappend result $name
+    }
+    return $result
+}
+
+proc touches {net} { list {name} "expr {\[lsearch -exact \[nets_of \$name\] $net\] >= 0}" }
+proc of_model {model} { list {name} "expr {\[model_of \$name\] eq \"sky130_fd_pr__$model\"}" }
+
+proc row_of {names} {
+    set items {}
+    foreach name $names { lappend items {*}[fingers $name] }
+    return $items
+}
+
+# Input pair as a common-centroid quad: half of each side in each row, crossed, with dummies at the ends
+set pair_a [fingers x1.XM7]
+set pair_b [fingers x1.XM8]
+set pair_dummy [list mos nfet_01v8_lvt 8.0 1 {VSS VSS VSS VSS}]
+set quad_lower [list $pair_dummy {*}[lrange $pair_a 0 3] {*}[lrange $pair_b 0 3] $pair_dummy]
+set quad_upper [list $pair_dummy {*}[lrange $pair_b 4 7] {*}[lrange $pair_a 4 7] $pair_dummy]
+
+set ota_n [row_of [pick x1.* [of_model nfet_01v8]]]
+lappend ota_n {*}[row_of [pick x1.* [of_model nfet_01v8_lvt]]]
+set ota_p [row_of [pick x1.* [list {name} {string match *pfet* [model_of $name]}]]]
+
+# Switch rows: the dummy input switch of each side beside that side's R-DAC leg switches
+proc switch_row {model} {
+    set names {}
+    foreach name [pick X* [touches inp_r]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
+    foreach name [pick X* [touches legp]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
+    set row [row_of $names]
+    set names {}
+    foreach name [pick X* [touches legn]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
+    foreach name [pick X* [touches inn_r]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
+    lappend row {*}[row_of $names]
+    lappend row {*}[row_of [pick X* [of_model $model]]]
+    return $row
+}
+set switch_n [switch_row nfet_01v8_lvt]
+set switch_p [switch_row pfet_01v8_lvt]
+set logic_n [row_of [pick X* [of_model nfet_01v8]]]
+set logic_p [row_of [pick X* [of_model pfet_01v8]]]
+
+# Resistors: chains of ten interleaved unit by unit, a dummy at each end. Alternate units turn over so
+# that the joint of two units stays on one side.
+proc chain_units {names} {
+    set units {}
+    set index 0
+    foreach name $names {
+        lassign [nets_of $name] first second
+        set units_of($name) [expr {$index % 2 ? [list $second $first] : [list $first $second]}]
+        lappend units $units_of($name)
+        set ::taken($name) 1
+        incr index
+    }
+    return $units
+}
+set res_names [pick X* [of_model res_high_po]]
+set chains {}
+for {set i 0} {$i < [llength $res_names]} {incr i 10} {
+    lappend chains [chain_units [lrange $res_names $i [expr {$i + 9}]]]
+}
+set res_units [list {VSS VSS}]
+for {set k 0} {$k < 10} {incr k} {
+    foreach chain $chains { lappend res_units [lindex $chain $k] }
+}
+lappend res_units {VSS VSS}
+set res_l [param [lindex $res_names 0] L]
+
+# The OTA's sense resistors as eight series units each, interleaved
+proc split_units {name count} {
+    lassign [nets_of $name] first second
+    set nodes [list $first]
+    for {set k 1} {$k < $count} {incr k} { lappend nodes ${name}_$k }
+    lappend nodes $second
+    set units {}
+    for {set k 0} {$k < $count} {incr k} {
+        set a [lindex $nodes $k]; set b [lindex $nodes [expr {$k + 1}]]
+        lappend units [expr {$k % 2 ? [list $a $b] : [list $b $a]}]
+    }
+    set ::taken($name) 1
+    return $units
+}
+set sense_a [split_units x1.XR3 8]
+set sense_b [split_units x1.XR4 8]
+set sense_units [list {VSS VSS}]
+foreach a $sense_a b $sense_b { lappend sense_units $a $b }
+lappend sense_units {VSS VSS}
+set sense_l [expr {[param x1.XR3 L] / 8.0}]
+set zero_units [list {VSS VSS} [lrange [nets_of x1.XR1] 0 1] [lrange [nets_of x1.XR2] 0 1] {VSS VSS}]
+set ::taken(x1.XR1) 1
+set ::taken(x1.XR2) 1
+
+foreach name [dict keys $devices] {
+    if {![info exists taken($name)] && ![string match *cap_mim* [model_of $name]]} {
+        error "device $name has no place"
+    }
+}
+
+# Capacitors: C_int units common-centroid in the middle row of a ring of dummies, the rest beside it
+set cap_names [pick X* [of_model cap_mim_m3_1]]
+lappend cap_names {*}[pick x1.* [of_model cap_mim_m3_1]]
+set int_units {}
+set other_caps {}
+foreach name $cap_names {
+    if {[param $name MF] == 2} { lappend int_units $name } else { lappend other_caps $name }
+    set taken($name) 1
+}
+if {[llength $int_units] != 2} { error "C_int is not two pairs of units: $int_units" }
+set int_side [param [lindex $int_units 0] W]
+
+proc place_caps {} {
+    global int_units int_side other_caps
+    lassign $int_units a b
+    set sample [mim_unit $int_side VSS VSS 1]
+    lassign [lindex $sample 4] px1 py1 px2 py2
+    lassign [lindex $sample 3] cx1 cy1 cx2 cy2
+    set pitch_x [expr {$px2 - $px1 + [u 1.5]}]
+    set pitch_up [expr {$py2 - $py1 + [u 1.5]}]
+    set pitch_down [expr {$cy2 - $cy1 + 760}]
+    set pattern [list D D D D D D  D A B B A D  D D D D D D]
+    set items {}
+    set bridges {}
+    for {set row 0} {$row < 3} {incr row} {
+        set y [lindex [list $pitch_up 0 [expr {-$pitch_down}]] $row]
+        for {set col 0} {$col < 6} {incr col} {
+            set x [expr {$col * $pitch_x}]
+            set kind [lindex $pattern [expr {$row * 6 + $col}]]
+            if {$kind eq "D"} {
+                set unit [mim_unit $int_side VSS VSS 1]
+                if {!($row == 2 && $col == 0)} { lset unit 2 {} }
+                set dummy($row,$col) [list $x $y]
+                lappend bridges [list metal4 [expr {$x + $cx2 - 100}] [expr {$y - 200}] [expr {$x + $px2 - 14}] [expr {$y + 200}]]
+            } else {
+                set name [expr {$kind eq "A" ? $a : $b}]
+                set unit [mim_unit $int_side {*}[nets_of $name]]
+            }
+            lappend items [list $x $y $unit]
+        }
+    }
+
+    # Dummies tied top to bottom and to each other on metal4, so the ring is one net on VSS
+    foreach key [array names dummy] {
+        lassign [split $key ,] row col
+        lassign $dummy($key) x y
+        if {[info exists dummy($row,[expr {$col + 1}])]} {
+            lappend bridges [list metal4 [expr {$x + $px2 - 100}] [expr {$y - 200}] \
+                [expr {$x + $pitch_x + $cx1 + 100}] [expr {$y + 200}]]
+        }
+        if {[info exists dummy([expr {$row + 1}],$col)]} {
+            lassign $dummy([expr {$row + 1}],$col) x2 y2
+            set mid [expr {$x + ($cx1 + $cx2) / 2}]
+            lappend bridges [list metal4 [expr {$mid - 200}] [expr {$y2 + $cy2 - 100}] \
+                [expr {$mid + 200}] [expr {$y + $cy1 + 100}]]
+        }
+    }
+
+    # Other capacitors in the middle row, right of the ring
+    set x [expr {6 * $pitch_x}]
+    foreach name $other_caps {
+        set unit [mim_unit [param $name W] {*}[nets_of $name]]
+        lassign [lindex $unit 4] qx1 qy1 qx2 qy2
+        set x [expr {$x - $qx1}]
+        lappend items [list $x 0 $unit]
+        set x [expr {$x + $qx2 + [u 2.0]}]
+    }
+    return [list $items $bridges]
+}
+lassign [place_caps] cap_items cap_bridges
+
+# Rows from bottom to top: items are placed left to right with their bottoms aligned
+set gap [u 0.8]
+proc build_item {item} {
+    switch [lindex $item 0] {
+        mos { return [mos_finger {*}[lrange $item 1 end]] }
+        res { return [res_array {*}[lrange $item 1 end]] }
+    }
+}
+set rows [list \
+    [list ota_n n $ota_n] [list quad_lower n $quad_lower] [list quad_upper n $quad_upper] [list ota_p p $ota_p] \
+    [list switch_n n $switch_n] [list switch_p p $switch_p] [list logic_n n $logic_n] [list logic_p p $logic_p] \
+    [list resistors r [list [list res 1 $res_l $res_units]]] \
+    [list ota_resistors r [list [list res 0.35 $sense_l $sense_units] [list res 1 [param x1.XR1 L] $zero_units]]]]
+
+set placed {}
+set row_boxes {}
+set right 0
+foreach row $rows {
+    lassign $row name kind items
+    set x 0
+    set cells {}
+    set height 0
+    foreach item $items {
+        lassign [build_item $item] cell bbox terminals
+        lassign $bbox bx1 by1 bx2 by2
+        set ox [expr {$x - $bx1}]
+        lappend cells [list $cell $ox [expr {-$by1}] $terminals]
+        set x [expr {$ox + $bx2 + $gap}]
+        if {$by2 - $by1 > $height} { set height [expr {$by2 - $by1}] }
+    }
+    if {$x > $right} { set right $x }
+    lappend placed [list $name $kind $cells $height [expr {$x - $gap}]]
+}
+
+# The capacitor row, its origin at the lower left of its bounds
+set cap_cells {}
+set cx1 1e9; set cy1 1e9; set cx2 -1e9; set cy2 -1e9
+foreach item $cap_items {
+    lassign $item x y unit
+    lassign $unit cell bbox terminals
+    lassign $bbox bx1 by1 bx2 by2
+    set cx1 [expr {min($cx1, $x + $bx1)}]; set cy1 [expr {min($cy1, $y + $by1)}]
+    set cx2 [expr {max($cx2, $x + $bx2)}]; set cy2 [expr {max($cy2, $y + $by2)}]
+    lappend cap_cells [list $cell $x $y $terminals]
+}
+set cx1 [expr {int($cx1)}]; set cy1 [expr {int($cy1)}]; set cx2 [expr {int($cx2)}]; set cy2 [expr {int($cy2)}]
+set shifted {}
+foreach c $cap_cells {
+    lassign $c cell x y terminals
+    lappend shifted [list $cell [expr {$x - $cx1}] [expr {$y - $cy1}] $terminals]
+}
+set cap_bridges_local {}
+foreach b $cap_bridges {
+    lassign $b layer x1 y1 x2 y2
+    lappend cap_bridges_local [list $layer [expr {$x1 - $cx1}] [expr {$y1 - $cy1}] [expr {$x2 - $cx1}] [expr {$y2 - $cy1}]]
+}
+lappend placed [list capacitors c $shifted [expr {$cy2 - $cy1}]]
+if {$cx2 - $cx1 > $right} { set right [expr {$cx2 - $cx1}] }
+
+# Channels: which nets each one carries, and which nets need a column
+set channel_terms [dict create]
+set net_channels [dict create]
+set r 0
+foreach row $placed {
+    lassign $row name kind cells height
+    foreach side {down up} { dict set channel_terms $r,$side {} }
+    foreach c $cells {
+        lassign $c cell ox oy terminals
+        foreach t $terminals {
+            lassign $t net side x
+            dict lappend channel_terms $r,$side [list $net [expr {$ox + $x}]]
+            dict set net_channels $net $r,$side 1
+        }
+    }
+    incr r
+}
+set column_x [dict create]
+set next [expr {$right + [u 3.0]}]
+foreach net [lsort [dict keys $net_channels]] {
+    if {[dict size [dict get $net_channels $net]] > 1 || $net in $ports} {
+        dict set column_x $net $next
+        incr next [u 0.8]
+    }
+}
+foreach port $ports {
+    if {![dict exists $column_x $port]} { error "port $port reaches no device" }
+}
+
+# Left-edge track assignment in each channel
+set pitch [u 0.75]
+set tracks [dict create]
+set track_count [dict create]
+dict for {channel terms} $channel_terms {
+    set span [dict create]
+    foreach t $terms {
+        lassign $t net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    set intervals {}
+    dict for {net ab} $span {
+        lassign $ab a b
+        if {[dict exists $column_x $net]} { set b [dict get $column_x $net] }
+        lappend intervals [list $net $a $b]
+    }
+    set ends {}
+    foreach interval [lsort -integer -index 1 $intervals] {
+        lassign $interval net a b
+        set slot -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {$a >= [lindex $ends $i] + [u 0.8]} { set slot $i; break }
+        }
+        if {$slot < 0} { set slot [llength $ends]; lappend ends 0 }
+        lset ends $slot $b
+        dict set tracks $channel $net [list $slot $a $b]
+    }
+    dict set track_count $channel [llength $ends]
+}
+
+# Vertical stack: channel below, row, channel above
+set margin [u 1.0]
+set y 0
+set r 0
+set row_y {}
+set channel_y [dict create]
+foreach row $placed {
+    lassign $row name kind cells height
+    set count [dict get $track_count $r,down]
+    set top_margin [expr {$kind eq "c" ? [u 2.0] : $margin}]
+    if {$count > 0 || $r == 0} {
+        dict set channel_y $r,down [expr {$y + $margin}]
+        set y [expr {$y + $margin + $count * $pitch + $top_margin}]
+    }
+    lappend row_y $y
+    set y [expr {$y + $height}]
+    set count [dict get $track_count $r,up]
+    if {$count > 0} {
+        dict set channel_y $r,up [expr {$y + $margin}]
+        set y [expr {$y + $margin + $count * $pitch + $margin}]
+    }
+    incr r
+}
+
+# Drawing
+snap internal
+load $top
+set column_span [dict create]
+set r 0
+foreach row $placed {
+    lassign $row name kind cells height width
+    set base [lindex $row_y $r]
+    set row_x2 0
+    foreach c $cells {
+        lassign $c cell ox oy terminals
+        set oy [expr {$oy + $base}]
+        box values $ox $oy $ox $oy
+        getcell $cell child 0 0
+        foreach t $terminals {
+            lassign $t net side x ystart paints
+            set x [expr {$ox + $x}]
+            set ystart [expr {$oy + $ystart}]
+            foreach p $paints {
+                lassign $p layer x1 y1 x2 y2
+                paint_rect $layer [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
+            }
+            set slot [lindex [dict get $tracks $r,$side $net] 0]
+            set ty [expr {[dict get $channel_y $r,$side] + $slot * $pitch + $pitch / 2}]
+            if {$side eq "up"} {
+                paint_rect metal2 [expr {$x - 28}] $ystart [expr {$x + 28}] [expr {$ty + 37}]
+            } else {
+                paint_rect metal2 [expr {$x - 28}] [expr {$ty - 37}] [expr {$x + 28}] $ystart
+            }
+            paint_rect via2 [expr {$x - 28}] [expr {$ty - 28}] [expr {$x + 28}] [expr {$ty + 28}]
+        }
+    }
+    if {$kind eq "p"} {
+        paint_rect nwell 0 $base $width [expr {$base + $height}]
+    }
+    if {$kind eq "c"} {
+        foreach b $cap_bridges_local {
+            lassign $b layer x1 y1 x2 y2
+            paint_rect $layer $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
+        }
+    }
+    incr r
+}
+
+# Tracks and columns
+dict for {channel nets} $tracks {
+    dict for {net entry} $nets {
+        lassign $entry slot a b
+        set ty [expr {[dict get $channel_y $channel] + $slot * $pitch + $pitch / 2}]
+        paint_rect metal3 [expr {$a - 40}] [expr {$ty - 40}] [expr {$b + 40}] [expr {$ty + 40}]
+        if {[dict exists $column_x $net]} {
+            set cx [dict get $column_x $net]
+            paint_rect via3 [expr {$cx - 32}] [expr {$ty - 32}] [expr {$cx + 32}] [expr {$ty + 32}]
+            if {[dict exists $column_span $net]} {
+                lassign [dict get $column_span $net] lo hi
+                dict set column_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+            } else {
+                dict set column_span $net [list $ty $ty]
+            }
+        }
+    }
+}
+dict for {net span} $column_span {
+    lassign $span lo hi
+    set hi [expr {max($hi, $lo + 240)}]
+    dict set column_span $net [list $lo $hi]
+    set cx [dict get $column_x $net]
+    paint_rect metal4 [expr {$cx - 40}] [expr {$lo - 40}] [expr {$cx + 40}] [expr {$hi + 40}]
+}
+
+# Ports, labelled on their columns in the order of the schematic
+set index 1
+foreach port $ports {
+    lassign [dict get $column_span $port] lo hi
+    set cx [dict get $column_x $port]
+    box values [expr {$cx - 40}] [expr {$hi - 40}] [expr {$cx + 40}] [expr {$hi + 40}]
+    label $port c metal4
+    port make $index
+    incr index
+}
+
+select clear
+save $top
+gds write $top.gds
+puts "cell $top: [expr {$y / 200.0}] um high, [expr {$next / 200.0}] um wide"
+quit -noprompt
