@@ -420,10 +420,10 @@ proc build_item {item} {
     }
 }
 set rows [list \
-    [list ota_n n $ota_n] [list quad_lower n $quad_lower] [list quad_upper n $quad_upper] [list ota_p p $ota_p] \
-    [list switch_n n $switch_n] [list switch_p p $switch_p] [list logic_n n $logic_n] [list logic_p p $logic_p] \
+    [list logic_p p $logic_p] [list logic_n n $logic_n] [list switch_p p $switch_p] [list switch_n n $switch_n] \
     [list resistors r [list [list res 1 $res_l $res_units]]] \
-    [list ota_resistors r [list [list res 0.35 $sense_l $sense_units] [list res 1 [param x1.XR1 L] $zero_units]]]]
+    [list ota_resistors r [list [list res 0.35 $sense_l $sense_units] [list res 1 [param x1.XR1 L] $zero_units]]] \
+    [list ota_p p $ota_p] [list quad_upper n $quad_upper] [list quad_lower n $quad_lower] [list ota_n n $ota_n]]
 
 set placed {}
 set row_boxes {}
@@ -487,13 +487,50 @@ foreach row $placed {
     }
     incr r
 }
-set column_x [dict create]
-set next [expr {$right + [u 3.0]}]
-foreach net [lsort [dict keys $net_channels]] {
-    if {[dict size [dict get $net_channels $net]] > 1 || $net in $ports} {
-        dict set column_x $net $next
-        incr next [u 0.8]
+# Columns stand over the rows near their own stubs, apart from every column whose channels overlap.
+# The loop's signal nets keep 2 um from their neighbours, so the two sides couple little.
+set quiet [u 0.8]
+set signal [u 2.0]
+set signal_nets {sump sumn OUTP OUTN OTA_OUTP OTA_OUTN legp legn inp_r inn_r CM_OUT CM_IN
+    x1_d1 x1_d2 x1_z1 x1_z2 x1_sense x1_tail}
+proc channel_index {channel} {
+    lassign [split $channel ,] r side
+    expr {2 * $r + ($side eq "up")}
+}
+set wanted {}
+dict for {net channels} $net_channels {
+    if {[dict size $channels] < 2 && $net ni $ports} { continue }
+    set indices [lmap channel [dict keys $channels] {channel_index $channel}]
+    set sum 0; set count 0
+    dict for {channel terms} $channel_terms {
+        foreach t $terms {
+            if {[lindex $t 0] eq $net} { incr sum [lindex $t 1]; incr count }
+        }
     }
+    set low [tcl::mathfunc::min {*}$indices]
+    set high [tcl::mathfunc::max {*}$indices]
+    lappend wanted [list $net [expr {$sum / $count}] $low $high]
+}
+set column_x [dict create]
+set standing {}
+foreach entry [lsort -integer -decreasing -command {apply {{a b} {
+        expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])}}}} $wanted] {
+    lassign $entry net x low high
+    set x [expr {$x / 40 * 40}]
+    set mine [expr {$net in $signal_nets ? $signal : $quiet}]
+    for {set step 0} {1} {incr step} {
+        set candidate [expr {$x + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 40}]
+        if {$candidate < 0} { continue }
+        set free 1
+        foreach other $standing {
+            lassign $other ox olow ohigh oneed
+            if {$olow > $high || $ohigh < $low} { continue }
+            if {abs($candidate - $ox) < max($mine, $oneed)} { set free 0; break }
+        }
+        if {$free} { break }
+    }
+    dict set column_x $net $candidate
+    lappend standing [list $candidate $low $high $mine]
 }
 foreach port $ports {
     if {![dict exists $column_x $port]} { error "port $port reaches no device" }
@@ -517,7 +554,11 @@ dict for {channel terms} $channel_terms {
     set intervals {}
     dict for {net ab} $span {
         lassign $ab a b
-        if {[dict exists $column_x $net]} { set b [dict get $column_x $net] }
+        if {[dict exists $column_x $net]} {
+            set a [expr {min($a, [dict get $column_x $net])}]
+            set b [expr {max($b, [dict get $column_x $net])}]
+        }
+        set b [expr {max($b, $a + 100)}]
         lappend intervals [list $net $a $b]
     }
     set ends {}
@@ -642,5 +683,5 @@ foreach port $ports {
 select clear
 save $top
 gds write $top.gds
-puts "cell $top: [expr {$y / 200.0}] um high, [expr {$next / 200.0}] um wide"
+puts "cell $top: [expr {$y / 200.0}] um high, [expr {$right / 200.0}] um wide"
 quit -noprompt
