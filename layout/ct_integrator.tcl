@@ -220,7 +220,9 @@ proc mim_unit {side top bottom {dummy 0}} {
             [list via3 [expr {$tx - 32}] [expr {$padtop - 76}] [expr {$tx + 32}] [expr {$padtop - 12}]] \
             [list via2 [expr {$tx - 28}] [expr {$padtop - 184}] [expr {$tx + 28}] [expr {$padtop - 128}]]]]
     }
-    return [list $cell [cell_bounds $layers] $terminals $cap $plate]
+    lassign [cell_bounds $layers] bx1 by1 bx2 by2
+    if {!$dummy} { set by1 [expr {min($by1, $cy1 - 480)}] }
+    return [list $cell [list $bx1 $by1 $bx2 $by2] $terminals $cap $plate]
 }
 
 # Rows
@@ -279,6 +281,18 @@ proc switch_row {model} {
     lappend row {*}[row_of [pick X* [of_model $model]]]
     return $row
 }
+# The resonator's switches get rows of their own under the capacitors, so C_g's plates stay short
+proc resonator_row {model} {
+    set names {}
+    foreach name [pick X* [of_model $model]] {
+        foreach net {gtp gbp gtn gbn} {
+            if {$net in [nets_of $name]} { lappend names $name; break }
+        }
+    }
+    return [row_of $names]
+}
+set resonator_n [resonator_row nfet_01v8_lvt]
+set resonator_p [resonator_row pfet_01v8_lvt]
 set switch_n [switch_row nfet_01v8_lvt]
 set switch_p [switch_row pfet_01v8_lvt]
 set logic_n [row_of [pick X* [of_model nfet_01v8]]]
@@ -398,13 +412,13 @@ proc place_caps {} {
         }
     }
 
-    # Other capacitors in the middle row, right of the ring
+    # Other capacitors right of the ring, level with its lowest row to keep their stubs short
     set x [expr {6 * $pitch_x}]
     foreach name $other_caps {
         set unit [mim_unit [param $name W] {*}[nets_of $name]]
         lassign [lindex $unit 4] qx1 qy1 qx2 qy2
         set x [expr {$x - $qx1}]
-        lappend items [list $x 0 $unit]
+        lappend items [list $x [expr {-$pitch_down}] $unit]
         set x [expr {$x + $qx2 + [u 2.0]}]
     }
     return [list $items $bridges]
@@ -423,7 +437,8 @@ set rows [list \
     [list logic_p p $logic_p] [list logic_n n $logic_n] [list switch_p p $switch_p] [list switch_n n $switch_n] \
     [list resistors r [list [list res 1 $res_l $res_units]]] \
     [list ota_resistors r [list [list res 0.35 $sense_l $sense_units] [list res 1 [param x1.XR1 L] $zero_units]]] \
-    [list ota_p p $ota_p] [list quad_upper n $quad_upper] [list quad_lower n $quad_lower] [list ota_n n $ota_n]]
+    [list ota_p p $ota_p] [list quad_upper n $quad_upper] [list quad_lower n $quad_lower] [list ota_n n $ota_n] \
+    [list resonator_n n $resonator_n] [list resonator_p p $resonator_p]]
 
 set placed {}
 set row_boxes {}
@@ -491,8 +506,17 @@ foreach row $placed {
 # The loop's signal nets keep 2 um from their neighbours, so the two sides couple little.
 set quiet [u 0.8]
 set signal [u 2.0]
-set signal_nets {sump sumn OUTP OUTN OTA_OUTP OTA_OUTN legp legn inp_r inn_r CM_OUT CM_IN
-    x1_d1 x1_d2 x1_z1 x1_z2 x1_sense x1_tail}
+set signal_nets {OTA_OUTP OTA_OUTN legp legn inp_r inn_r prep pren CM_OUT CM_IN x1_sense x1_tail}
+# The two plates of a capacitor keep 6 um between their columns, with others in between
+set plates [dict create]
+foreach name $cap_names {
+    lassign [nets_of $name] first second
+    foreach net [list $first $second] {
+        if {$net ni {VDD VSS}} { lappend signal_nets $net }
+    }
+    dict lappend plates $first $second
+    dict lappend plates $second $first
+}
 proc channel_index {channel} {
     lassign [split $channel ,] r side
     expr {2 * $r + ($side eq "up")}
@@ -525,12 +549,14 @@ foreach entry [lsort -integer -decreasing -command {apply {{a b} {
         foreach other $standing {
             lassign $other ox olow ohigh oneed
             if {$olow > $high || $ohigh < $low} { continue }
-            if {abs($candidate - $ox) < max($mine, $oneed)} { set free 0; break }
+            set need [expr {max($mine, $oneed)}]
+            if {[dict exists $plates $net] && [lindex $other 4] in [dict get $plates $net]} { set need [u 6.0] }
+            if {abs($candidate - $ox) < $need} { set free 0; break }
         }
         if {$free} { break }
     }
     dict set column_x $net $candidate
-    lappend standing [list $candidate $low $high $mine]
+    lappend standing [list $candidate $low $high $mine $net]
 }
 foreach port $ports {
     if {![dict exists $column_x $port]} { error "port $port reaches no device" }
@@ -561,17 +587,30 @@ dict for {channel terms} $channel_terms {
         set b [expr {max($b, $a + 100)}]
         lappend intervals [list $net $a $b]
     }
+    # A signal net also keeps the tracks on either side empty along its length
     set ends {}
     foreach interval [lsort -integer -index 1 $intervals] {
         lassign $interval net a b
-        set slot -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {$a >= [lindex $ends $i] + [u 0.8]} { set slot $i; break }
+        set wide [expr {$net in $signal_nets}]
+        set slot 0
+        while 1 {
+            set free 1
+            for {set i [expr {$slot - $wide}]} {$i <= $slot + $wide} {incr i} {
+                if {$i >= 0 && $i < [llength $ends] && $a < [lindex $ends $i] + [u 0.8]} { set free 0 }
+            }
+            if {$free} { break }
+            incr slot
         }
-        if {$slot < 0} { set slot [llength $ends]; lappend ends 0 }
+        while {[llength $ends] <= $slot + 1} { lappend ends -1000000 }
         lset ends $slot $b
+        if {$wide} {
+            foreach i [list [expr {$slot - 1}] [expr {$slot + 1}]] {
+                if {$i >= 0} { lset ends $i [expr {max([lindex $ends $i], $b)}] }
+            }
+        }
         dict set tracks $channel $net [list $slot $a $b]
     }
+    while {[llength $ends] > 0 && [lindex $ends end] == -1000000} { set ends [lrange $ends 0 end-1] }
     dict set track_count $channel [llength $ends]
 }
 
