@@ -12,7 +12,7 @@ COSIM := build/cosim/olesig_cosim.so
 
 .PHONY: all setup netlists cosim loop layout test check signoff main timing clean
 
-all: netlists cosim loop
+all: netlists cosim loop layout
 
 # Python packages of the scripts and tests; xschem wants a folder in HOME
 setup:
