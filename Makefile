@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop layout test check signoff main timing clean
+.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing clean
 
 all: netlists cosim loop layout
 
@@ -58,6 +58,10 @@ build/layout/ct_integrator.gds: layout/ct_integrator.tcl build/netlist/ct_integr
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^cell ct_integrator:' build/layout/magic.log || { grep -i -m5 'error' build/layout/magic.log; exit 1; }
 	@grep '^cell ct_integrator:' build/layout/magic.log
+
+# Picture of the layout for the documentation
+layout-picture: build/layout/ct_integrator.gds
+	klayout -zz -r layout/ct_integrator_png.py -rd gds=$< -rd png=doc/ct_integrator_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

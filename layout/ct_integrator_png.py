@@ -1,31 +1,36 @@
-# Picture of the drawn core for the documentation: klayout -zz -r this -rd gds=... -rd png=...
+# Picture of the drawn core: klayout -zz -r layout/ct_integrator_png.py -rd gds=GDS -rd png=PNG
 import pya
 
-LAYERS = {
-    (64, 20): ("#00cc66", "nwell"),
-    (65, 20): ("#33aa33", "diff"),
-    (66, 20): ("#cc3333", "poly"),
-    (67, 20): ("#8844cc", "li1"),
-    (68, 20): ("#3366ff", "met1"),
-    (69, 20): ("#ff66cc", "met2"),
-    (70, 20): ("#00cccc", "met3"),
-    (71, 20): ("#ffaa00", "met4"),
-    (89, 44): ("#aa6600", "capm"),
-}
+# Layer, colour and stipple (0 solid, 1 hollow, 5 sparse dots), drawn in this order
+LAYERS = [
+    ("64/20", 0x9fd89f, 5, "nwell"),
+    ("65/20", 0x30a030, 0, "diff"),
+    ("66/20", 0xd03030, 0, "poly"),
+    ("68/20", 0x4060ff, 0, "met1"),
+    ("69/20", 0xe040c0, 0, "met2"),
+    ("70/20", 0x10b0b0, 0, "met3"),
+    ("89/44", 0xc08040, 5, "capm"),
+    ("71/20", 0xff9900, 0, "met4"),
+]
 
 view = pya.LayoutView()
-view.load_layout(gds, 0)
-view.max_hier()
-for (layer, datatype), (color, name) in LAYERS.items():
+view.load_layout(gds, False)
+view.clear_layers()
+for source, color, stipple, name in LAYERS:
     props = pya.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}"
-    props.fill_color = int(color[1:], 16)
-    props.frame_color = int(color[1:], 16)
-    props.dither_pattern = 1
+    props.source = source
     props.name = name
+    props.fill_color = color
+    props.frame_color = color
+    props.dither_pattern = stipple
     view.insert_layer(view.end_layers(), props)
+view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
+bbox = view.cellview(0).cell.dbbox()
+height = 1000
+width = int(height * bbox.width() / bbox.height()) + 20
+view.resize(width, height)
 view.zoom_fit()
-view.save_image_with_options(png, 900, 900, 0, 0, 0, pya.DBox(), True)
+view.save_image(png, width, height)
