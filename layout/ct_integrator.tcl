@@ -1,7 +1,8 @@
-# CT integrator layout, drawn from the netlists in build/netlist with the kit's device generators.
-# Run from build/layout: every device is a single-finger generator cell in a row, each row has a routing
-# channel below (gates, resistor bottoms) and above (drains, sources, resistor tops, guard rings), channels
-# carry metal3 tracks reached by metal2 stubs, and nets that leave a channel climb metal4 columns on the right.
+# CT integrator layout from the netlists in build/netlist, drawn with the kit's device generators (run in build/layout)
+
+# Every device is a row of single-finger generator cells. Each row has a routing channel below it (gates,
+# resistor bottoms, capacitor plates) and one above it (drains, sources, resistor tops, guard rings).
+# Metal2 stubs reach metal3 tracks in the channels, and nets that leave a channel climb metal4 columns.
 
 set netdir ../netlist
 set top ct_integrator
@@ -238,18 +239,19 @@ proc fingers {name} {
     return $result
 }
 
-proc pick {pattern {filter {}}} {
+proc pick {pattern {test {}}} {
     set result {}
     foreach name [dict keys $::devices] {
         if {[info exists ::taken($name)] || ![string match $pattern $name]} { continue }
-        if {$filter ne {} && ![apply $filter $name]} { continue }
+        if {$test ne {} && ![{*}$test $name]} { continue }
         lappend result $name
     }
     return $result
 }
 
-proc touches {net} { list {name} "expr {\[lsearch -exact \[nets_of \$name\] $net\] >= 0}" }
-proc of_model {model} { list {name} "expr {\[model_of \$name\] eq \"sky130_fd_pr__$model\"}" }
+proc is_model {model name} { expr {[model_of $name] eq "sky130_fd_pr__$model"} }
+proc is_on {net model name} { expr {[is_model $model $name] && $net in [nets_of $name]} }
+proc is_pfet {name} { string match *pfet* [model_of $name] }
 
 proc row_of {names} {
     set items {}
@@ -264,39 +266,30 @@ set pair_dummy [list mos nfet_01v8_lvt 8.0 1 {VSS VSS VSS VSS}]
 set quad_lower [list $pair_dummy {*}[lrange $pair_a 0 3] {*}[lrange $pair_b 0 3] $pair_dummy]
 set quad_upper [list $pair_dummy {*}[lrange $pair_b 4 7] {*}[lrange $pair_a 4 7] $pair_dummy]
 
-set ota_n [row_of [pick x1.* [of_model nfet_01v8]]]
-lappend ota_n {*}[row_of [pick x1.* [of_model nfet_01v8_lvt]]]
-set ota_p [row_of [pick x1.* [list {name} {string match *pfet* [model_of $name]}]]]
+set ota_n [row_of [pick x1.* {is_model nfet_01v8}]]
+lappend ota_n {*}[row_of [pick x1.* {is_model nfet_01v8_lvt}]]
+set ota_p [row_of [pick x1.* is_pfet]]
 
 # Switch rows: the dummy input switch of each side beside that side's R-DAC leg switches
 proc switch_row {model} {
-    set names {}
-    foreach name [pick X* [touches inp_r]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
-    foreach name [pick X* [touches legp]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
-    set row [row_of $names]
-    set names {}
-    foreach name [pick X* [touches legn]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
-    foreach name [pick X* [touches inn_r]] { if {[model_of $name] eq "sky130_fd_pr__$model"} { lappend names $name } }
-    lappend row {*}[row_of $names]
-    lappend row {*}[row_of [pick X* [of_model $model]]]
+    set row [row_of [concat [pick X* [list is_on inp_r $model]] [pick X* [list is_on legp $model]]]]
+    lappend row {*}[row_of [concat [pick X* [list is_on legn $model]] [pick X* [list is_on inn_r $model]]]]
+    lappend row {*}[row_of [pick X* [list is_model $model]]]
     return $row
 }
+
 # The resonator's switches get rows of their own under the capacitors, so C_g's plates stay short
 proc resonator_row {model} {
     set names {}
-    foreach name [pick X* [of_model $model]] {
-        foreach net {gtp gbp gtn gbn} {
-            if {$net in [nets_of $name]} { lappend names $name; break }
-        }
-    }
-    return [row_of $names]
+    foreach net {gtp gbp gtn gbn} { lappend names {*}[pick X* [list is_on $net $model]] }
+    return [row_of [lsort -unique -dictionary $names]]
 }
 set resonator_n [resonator_row nfet_01v8_lvt]
 set resonator_p [resonator_row pfet_01v8_lvt]
 set switch_n [switch_row nfet_01v8_lvt]
 set switch_p [switch_row pfet_01v8_lvt]
-set logic_n [row_of [pick X* [of_model nfet_01v8]]]
-set logic_p [row_of [pick X* [of_model pfet_01v8]]]
+set logic_n [row_of [pick X* {is_model nfet_01v8}]]
+set logic_p [row_of [pick X* {is_model pfet_01v8}]]
 
 # Resistors: chains of ten interleaved unit by unit, a dummy at each end. Alternate units turn over so
 # that the joint of two units stays on one side.
@@ -312,7 +305,7 @@ proc chain_units {names} {
     }
     return $units
 }
-set res_names [pick X* [of_model res_high_po]]
+set res_names [pick X* {is_model res_high_po}]
 set chains {}
 for {set i 0} {$i < [llength $res_names]} {incr i 10} {
     lappend chains [chain_units [lrange $res_names $i [expr {$i + 9}]]]
@@ -355,8 +348,8 @@ foreach name [dict keys $devices] {
 }
 
 # Capacitors: C_int units common-centroid in the middle row of a ring of dummies, the rest beside it
-set cap_names [pick X* [of_model cap_mim_m3_1]]
-lappend cap_names {*}[pick x1.* [of_model cap_mim_m3_1]]
+set cap_names [pick X* {is_model cap_mim_m3_1}]
+lappend cap_names {*}[pick x1.* {is_model cap_mim_m3_1}]
 set int_units {}
 set other_caps {}
 foreach name $cap_names {
