@@ -419,14 +419,15 @@ proc place_caps {} {
         }
     }
 
-    # Other capacitors right of the ring, level with its lowest row to keep their stubs short
-    set x [expr {6 * $pitch_x}]
-    foreach name $other_caps {
+    # Other capacitors left of the ring, above their switches and level with its lowest row, which keeps their
+    # stubs and tracks short. C_g is the smallest and the most sensitive to parallel wiring, so it goes outermost.
+    set x [expr {$px1 - [u 2.0]}]
+    foreach name [lreverse $other_caps] {
         set unit [mim_unit [param $name W] {*}[nets_of $name]]
         lassign [lindex $unit 4] qx1 qy1 qx2 qy2
-        set x [expr {$x - $qx1}]
+        set x [expr {$x - $qx2}]
         lappend items [list $x [expr {-$pitch_down}] $unit]
-        set x [expr {$x + $qx2 + [u 2.0]}]
+        set x [expr {$x + $qx1 - [u 2.0]}]
     }
     return [list $items $bridges]
 }
