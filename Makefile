@@ -10,9 +10,9 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop test check signoff main timing crossed clean
+.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed clean
 
-all: netlists cosim loop
+all: netlists cosim loop layout
 
 # Python packages of the scripts and tests; xschem wants a folder in HOME
 setup:
@@ -46,6 +46,22 @@ $(COSIM): rtl/olesig_sequencer.sv rtl/olesig_cosim.v
 
 loop:
 	$(PYTHON) -m olesig.loop --out build/loop
+
+# The drawn core: Magic writes build/layout/ct_integrator.gds from the netlists
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/ct_integrator.gds
+
+build/layout/ct_integrator.gds: layout/ct_integrator.tcl build/netlist/ct_integrator.spice build/netlist/ct_ota.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ct_integrator.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^cell ct_integrator:' build/layout/magic.log || { grep -i -m5 'error' build/layout/magic.log; exit 1; }
+	@grep '^cell ct_integrator:' build/layout/magic.log
+
+# Picture of the layout for the documentation
+layout-picture: build/layout/ct_integrator.gds
+	klayout -zz -r layout/ct_integrator_png.py -rd gds=$< -rd png=doc/ct_integrator_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
