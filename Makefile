@@ -67,12 +67,15 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs: everything from source, the tests, and the whole sign-off
+# Every configuration is run, and a failure of one does not stop the next
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/olesig.toml
+	$(MAKE) signoff
 
 signoff: all
-	signoff run signoff/olesig.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Main job: the whole modulator at the typical corner, its bit densities and a plot under build/main
 main: setup all
