@@ -13,6 +13,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from olesig import loop, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -101,43 +103,96 @@ def run_ngspice(deck_text, folder, name):
     return text
 
 
+# The OTA drives OUTN through vsensen, so the current that it measures is what flows through R_pre,path into the
+# virtual ground. The legs step from VCM to the test voltage after STEP_TIME, and y1 settles with the time constant
+# R_pre,path C_int. Both figures are electrical, so they hold for the extracted core as for the schematic.
+STEP_TIME = 20e-9
+SETTLE_TIME = 3e-6
+
 ELEMENT_DECK = """\
-RC test elements of ct_integrator: R_pre,path and C_int at the corner
+RC test elements of ct_integrator: R_pre,path and C_int at the corner, from the precharge
 .include {header}
 .include {netlist}
-* Precharge state with a test voltage on the legs, so S_pre carries the current that it carries in the test
 vdd vdd 0 {{vdd}}
 vcm vcm 0 0.9
-vtp vtp 0 {vtp}
-vtn vtn 0 {vtn}
+vtp vtp_source 0 pwl(0 0.9 {step} 0.9 {step_end} {vtp})
+rtp vtp_source vtp 10
+vtn vtn_source 0 pwl(0 0.9 {step} 0.9 {step_end} {vtn})
+rtn vtn_source vtn 10
 vrefp vrefp 0 0.9585
 vrefn vrefn 0 0.8415
 ibias vdd ibias 10u
 vhigh high 0 {{vdd}}
 xct vdd 0 ibias ib_sc vcm vcm vcm vrefp vrefn vtp vtn y1p y1n x2p x2n 0 high 0 high
-+ 0 high 0 high 0 0 0 y1p y1n ct_cm ct_cm ct_integrator
++ 0 high 0 high 0 0 0 ota_p ota_n ct_cm ct_cm ct_integrator
+vsensep ota_p y1p 0
+vsensen ota_n y1n 0
 vib ib_sc_load ib_sc 0
 rib vdd ib_sc_load 50k
 cx2p x2p 0 1p
 cx2n x2n 0 1p
 rx2p x2p vcm 1meg
 rx2n x2n vcm 1meg
+.save v(y1p) v(y1n) v(xct.sump) i(vsensen)
+.tran 1n {stop}
 .control
 set num_threads=1
-op
-{measure}
+run
+let y1 = v(y1p) - v(y1n)
+let outn = v(y1n)
+let sump = v(xct.sump)
+let sense = i(vsensen)
+set wr_singlescale
+set wr_vecnames
+wrdata elements.txt y1 outn sump sense
 .endc
 .end
 """
 
+ELEMENT_COLUMNS = ("y1", "outn", "sump", "sense")
 
-def measure_elements(header, netlist, folder, probes):
-    """Run the element deck and return R_pre,path (Ohm) and C_int (F) of the P side."""
+
+def settling_time_constant(time, value, start):
+    """Time constant of a first-order step response that starts at start and ends at the record's last value.
+
+    The times at which 30 % and 90 % of the step are reached fix it without knowing exactly when the step began.
+    """
+    final = float(value[-1])
+    initial = float(np.interp(start, time, value))
+    step = final - initial
+    if abs(step) < 1e-3:
+        raise TestModeError(f"y1 moved only {step * 1e3:.3g} mV after the step")
+    tail = time >= time[-1] - 0.05 * (time[-1] - start)
+    if np.max(np.abs(value[tail] - final)) > 1e-3 * abs(step):
+        raise TestModeError("y1 has not settled by the end of the record")
+    progress = (value - initial) / step
+    after = time >= start
+    levels = []
+    for fraction in (0.3, 0.9):
+        times = waves.crossings(time[after], progress[after], fraction, +1)
+        if times.size == 0:
+            raise TestModeError(f"y1 never reaches {fraction:.0%} of its step")
+        levels.append(float(times[0]))
+    return (levels[1] - levels[0]) / math.log(0.7 / 0.1)
+
+
+def element_values(data):
+    """R_pre,path from the settled precharge current and C_int from the time constant, INP side."""
+    current = float(data["sense"][-1])
+    if not abs(current) > 0:
+        raise TestModeError("no current flows through R_pre,path")
+    r_pre_path = (float(data["outn"][-1]) - float(data["sump"][-1])) / current
+    if not r_pre_path > 0:
+        raise TestModeError(f"R_pre,path = {r_pre_path:.4g} Ohm")
+    tau = settling_time_constant(data["time"], data["y1"], STEP_TIME)
+    return r_pre_path, tau / r_pre_path
+
+
+def measure_elements(header, netlist, folder):
     deck = ELEMENT_DECK.format(header=header, netlist=netlist, vtp=0.9 + V_TEST / 2, vtn=0.9 - V_TEST / 2,
-                               measure=probes)
-    text = run_ngspice(deck, folder, "elements")
-    found = parse_figures(text, ("r_pre_path", "c_int"))
-    return found["r_pre_path"], found["c_int"]
+                               step=STEP_TIME, step_end=STEP_TIME + 0.1e-9, stop=SETTLE_TIME)
+    run_ngspice(deck, folder, "elements")
+    return element_values(waves.read_wrdata(folder / "elements.txt", ELEMENT_COLUMNS))
 
 
 def test_deck(header, netlist, stop_time):
@@ -190,17 +245,13 @@ def ramp_edge_delay(data, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--probes", type=pathlib.Path, default=ROOT / "benches" / "testmode_probes.spice",
-                        help="control lines that print r_pre_path and c_int from the element deck")
     args = parser.parse_args(argv)
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        if not args.probes.is_file():
-            raise TestModeError(f"{args.probes}: no probe file")
-        r_pre_path, c_int = measure_elements(header, netlist, folder, args.probes.read_text())
+        r_pre_path, c_int = measure_elements(header, netlist, folder)
 
         # Longest test: two holds and two ramps that time out
         stop_time = 5e-9 + (2 * HOLD_CYCLES + 2 * 256 + 8) * PERIOD

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from olesig import loop, testmode
@@ -50,3 +51,42 @@ def test_figures_from_a_log():
         testmode.parse_figures(log, ("count_bit6",))
     with pytest.raises(testmode.TestModeError):
         testmode.parse_figures(log + "c_int = 2\n", ("c_int",))
+
+
+def settling_record(tau, final=-0.5, start=testmode.STEP_TIME, stop=3e-6, points=3001):
+    time = np.linspace(0.0, stop, points)
+    y1 = np.where(time < start, 0.0, final * (1.0 - np.exp(-(time - start) / tau)))
+    return time, y1
+
+
+def test_time_constant_of_a_known_step():
+    for tau in (150e-9, 187.5e-9, 253e-9):
+        time, y1 = settling_record(tau)
+        assert testmode.settling_time_constant(time, y1, testmode.STEP_TIME) == pytest.approx(tau, rel=2e-3)
+
+
+def test_time_constant_ignores_a_late_start_and_the_sign():
+    time, y1 = settling_record(187.5e-9, final=+0.5, start=testmode.STEP_TIME + 5e-9)
+    assert testmode.settling_time_constant(time, y1, testmode.STEP_TIME) == pytest.approx(187.5e-9, rel=2e-3)
+
+
+def test_unsettled_or_flat_record_fails():
+    time, y1 = settling_record(1.5e-6)
+    with pytest.raises(testmode.TestModeError):
+        testmode.settling_time_constant(time, y1, testmode.STEP_TIME)
+    with pytest.raises(testmode.TestModeError):
+        testmode.settling_time_constant(time, 0.0 * y1, testmode.STEP_TIME)
+
+
+def test_elements_from_the_precharge():
+    r_pre, c_int = 131e3, 1.57e-12
+    time, y1 = settling_record(r_pre * c_int)
+    outn = 0.9 + y1 / 2
+    sump = np.full_like(time, 0.9)
+    data = {"time": time, "y1": y1, "outn": outn, "sump": sump, "sense": (outn - sump) / r_pre}
+    r, c = testmode.element_values(data)
+    assert r == pytest.approx(r_pre, rel=1e-9)
+    assert c == pytest.approx(c_int, rel=2e-3)
+    data["sense"] = -data["sense"]
+    with pytest.raises(testmode.TestModeError):
+        testmode.element_values(data)
