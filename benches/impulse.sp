@@ -6,7 +6,8 @@ Olesig impulse test: whole modulator (olesig) with its sequencer forcing one DAC
 .include $ROOT/spice/olesig.spice
 .include $ROOT/benches/olesig_bench.spice
 
-.save v(clk) v(rst_n) v(xdut.clkc) v(xdut.bit) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn)
+.save v(clk) v(rst_n) v(xdut.clkc) v(xdut.bit) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(xdut.xct.legp)
++ v(xdut.xct.legn)
 * KLU alone, at the default charge tolerance. The impulse figure rests on millivolts at x2, and a 0.1 pC
 * tolerance moved it by 0.7 % of V_RT.
 .options klu
@@ -23,8 +24,9 @@ let x2p = v(xdut.x2p)
 let x2n = v(xdut.x2n)
 let refp = v(vrefp)
 let refn = v(vrefn)
+let leg = v(xdut.xct.legp) - v(xdut.xct.legn)
 set wr_singlescale
 set wr_vecnames
-wrdata impulse.txt clk rst_n clkc bit x2p x2n refp refn
+wrdata impulse.txt clk rst_n clkc bit x2p x2n refp refn leg
 .endc
 .end

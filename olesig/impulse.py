@@ -11,7 +11,7 @@ from olesig import loop, waves
 PULSE_CYCLE = 64
 SAMPLES = 8
 
-COLUMNS = ("clk", "rst_n", "clkc", "bit", "x2p", "x2n", "refp", "refn")
+COLUMNS = ("clk", "rst_n", "clkc", "bit", "x2p", "x2n", "refp", "refn", "leg")
 
 
 def figures(data, vdd, pulse_response=None):
@@ -55,6 +55,18 @@ def figures(data, vdd, pulse_response=None):
         raise waves.WaveError("the DAC bit does not rise in the pulse cycle and fall in the next")
     result["edge_forced_ns"] = 1e9 * float(forced[0] - pulse_edge)
     result["edge_comparator_ns"] = 1e9 * float(compared[0] - next_edge)
+
+    # The pulse on the DAC itself: the legs leave VTP and VTN and come back, read at half of V_RT
+    leg = np.abs(data["leg"])
+    starts = waves.crossings(time, leg, v_rt / 2, +1)
+    ends = waves.crossings(time, leg, v_rt / 2, -1)
+    starts = starts[(starts > rises[0]) & (starts < rises[PULSE_CYCLE + 1])]
+    ends = ends[(ends > rises[0]) & (ends < rises[PULSE_CYCLE + 1])]
+    if starts.size != 1 or ends.size != 1 or not pulse_edge < starts[0] < next_edge < ends[0]:
+        raise waves.WaveError("the legs do not carry one pulse from the pulse cycle into the next")
+    result["dac_rise_ns"] = 1e9 * float(starts[0] - pulse_edge)
+    result["dac_fall_ns"] = 1e9 * float(ends[0] - next_edge)
+    result["dac_width_error_ps"] = 1e12 * float((ends[0] - starts[0]) - (next_edge - pulse_edge))
     return result
 
 
