@@ -1,6 +1,6 @@
-CT OTA differential and common-mode loop gain with the integrator load, both clock-phase states
+CT integrator differential and common-mode loop gain, loops broken at the cell's own pins, SC stage load in both phases
 
-* supply, bias and bench sources
+* supply, bias and references, with their source impedance
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
@@ -19,122 +19,49 @@ crefp vrefp 0 100p
 vrefn vrefn_source 0 0.4
 rrefn vrefn_source vrefn 10
 crefn vrefn 0 100p
-vinp inp_source 0 0.9
-rinp inp_source inp 1k
-vinn inn_source 0 0.9
-rinn inn_source inn 1k
-vx2p x2p_source 0 0.9
-rx2p x2p_source x2p 200
-vx2n x2n_source 0 0.9
-rx2n x2n_source x2n 200
 
-* switch gate levels and the SC sampling switch, which starts in its phi1 state
+* With the bit at 1 the legs sit on VREFN (P side) and VREFP (N side), so the input starts at full scale to balance them
+vinp inp_source 0 1.4
+rinp inp_source inp 100
+vinn inn_source 0 0.4
+rinn inn_source inn 100
+
+* control levels of run mode, through a logic cell's output resistance
 von on_source 0 {vdd}
 ron on_source on 1k
 voff off_source 0 0
 roff off_source off 1k
-vsample sample_source 0 {vdd}
-rsample sample_source sample 1k
-vsampleb sampleb_source 0 0
-rsampleb sampleb_source sampleb 1k
 
-* SC OTA bias diode on IB_SC
-xibsc ib_sc ib_sc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+* clock phases, held in the phi1 state first
+vphase phase_source 0 {vdd}
+rphase phase_source phase 50
+vphaseb phaseb_source 0 0
+rphaseb phaseb_source phaseb 50
 
-* amplifier, its outputs aop and aon reach the network through the Tian probes
-x1 vdd 0 ibias ib_sc sumn sump aop aon vcm cmo cmi ct_ota
+* DUT: OUTP and OUTN are the network side of the DM probes, OTA_OUTP and OTA_OUTN the amplifier side
+xct vdd 0 ibias ib_sc inp inn vcm vrefp vrefn vtp vtn outp outn x2p x2n phase phaseb phaseb phase
++ on off on off on off on aop aon cmo cmi ct_integrator
 
-* differential probes, where the voltage sources break the loop and the current sources inject on the network side
+* next stage, as the top level connects it
+xsc vdd 0 ib_sc outp outn x2p x2n vcm vrefp vrefn phase phaseb phase phaseb phaseb phase phaseb phase off
++ on off on off on on off sc_integrator
+
+* top-level wire loads on y1, x2 and the SC bias line
+cw_y1p outp 0 25f
+cw_y1n outn 0 25f
+cw_x2p x2p 0 20f
+cw_x2n x2n 0 20f
+cw_ib ib_sc 0 30f
+
+* differential probes: the voltage sources break the loop, the current sources inject on the network side
 vprobep outp aop dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 vproben outn aon dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
-* common-mode probe between CMO and CMI
+* common-mode probe between CM_OUT and CM_IN
 vprobec cmi cmo dc 0 ac 0
 iprobec 0 cmi dc 0 ac 0
-
-.subckt bench_tg a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xp b off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=28 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-.subckt bench_tg_small a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xp b off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-* SC stage sampling switch, sized as sc_integrator draws it
-.subckt bench_tg_sample a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xp b off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-* 125 kOhm as ten 12.5 kOhm units
-.subckt bench_r125k a b vss
-xr1 a n1 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr2 n1 n2 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr3 n2 n3 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr4 n3 n4 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr5 n4 n5 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr6 n5 n6 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr7 n6 n7 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr8 n7 n8 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr9 n8 n9 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr10 n9 b vss sky130_fd_pr__res_high_po W=1 L=37.31
-.ends
-
-* One side of the integrator network as ct_integrator draws it, with the dummy switch closed, the R-DAC leg on VTP or
-* VTN (the zero state), S_pre open, C_g in its phi2 state and the same wire loads
-.subckt bench_side in sum out vt vref_a vref_b vt_other x2 vcm on off vdd vss
-xrin in in_r vss bench_r125k
-xsin in_r sum on off vdd vss bench_tg
-xleg_t leg vt on off vdd vss bench_tg
-xleg_a leg vref_a off on vdd vss bench_tg
-xleg_b leg vref_b off on vdd vss bench_tg
-xleg_o leg vt_other off on vdd vss bench_tg
-xrdac leg sum vss bench_r125k
-xrpre out pre vss bench_r125k
-xspre pre sum off on vdd vss bench_tg
-xcint sum out sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
-xcg gt gb sky130_fd_pr__cap_mim_m3_1 W=2.158 L=2.158 MF=1
-xgb_x2 gb x2 off on vdd vss bench_tg_small
-xgb_cm gb vcm on off vdd vss bench_tg_small
-xgb_hold gb vcm off on vdd vss bench_tg_small
-xgt_cm gt vcm off on vdd vss bench_tg_small
-xgt_sum gt sum on off vdd vss bench_tg_small
-csum sum vss 10f
-cout out vss 20f
-cplate out vss 26f
-cleg leg vss 10f
-cgb gb vss 0.2f
-.ends
-
-xsidep inp sump outn vtp vrefn vrefp vtn x2p vcm on off vdd 0 bench_side
-xsiden inn sumn outp vtn vrefp vrefn vtp x2n vcm on off vdd 0 bench_side
-
-* SC stage input: sampling switch and Cs (0.36 pF), both plates on VCM-held nodes in phi2
-.subckt bench_sample y sample sampleb vcm vdd vss
-xsw y cs_top sample sampleb vdd vss bench_tg_sample
-xcs cs_top cs_bottom sky130_fd_pr__cap_mim_m3_1 W=13.27 L=13.27 MF=1
-cbottom cs_bottom vss 6f
-xbp cs_bottom sample vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xvg cs_top sampleb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xvgb cs_bottom sampleb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-xsamplep outp sample sampleb vcm vdd 0 bench_sample
-xsamplen outn sample sampleb vcm vdd 0 bench_sample
 
 .control
 set num_threads=1
@@ -147,13 +74,15 @@ let low = -0.05
 let high = 0.05
 let middle = 0
 let step = 0
-while step < 50
+while step < 36
   let middle = (low + high) / 2
-  alter vinp dc = 0.9 + middle / 2
-  alter vinn dc = 0.9 - middle / 2
+  alter vinp dc = 1.4 + middle / 2
+  alter vinn dc = 0.4 - middle / 2
   op
   let y1 = v(outp) - v(outn)
+  let vid = 1000 * (v(xct.sumn) - v(xct.sump))
   let vsup = v(vdd)
+  set ota_offset = $&vid
   set balance = $&y1
   set supply = $&vsup
   destroy $curplot
@@ -193,9 +122,9 @@ ac dec 40 1 10g
 set run4 = $curplot
 alter @iprobec[acmag] = 0
 
-* phi2 state, where the sampling switch opens and only its parasitics stay on the outputs
-alter vsample dc = 0
-alter vsampleb dc = $supply
+* phi2 state: the sampling switches open, so only their parasitics stay on y1, and C_g joins the sum nodes
+alter vphase dc = 0
+alter vphaseb dc = $supply
 alter @vprobep[acmag] = 1
 alter @vproben[acmag] = -1
 ac dec 40 1 10g
@@ -234,8 +163,9 @@ let ixc2 = {$run8}.i(vprobec)
 let tic2 = ixc2 / (1 - ixc2)
 let tcm2 = (tvc2 * tic2 - 1) / (tvc2 + tic2 + 2)
 
-* amplifier gain with its load, from the voltage-injection run (VOP rises when VIP < VIN)
-let adm = ({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(sump) - {$run1}.v(sumn))
+* amplifier gain with its load in each state, from the voltage-injection runs (VOP rises when VIP < VIN)
+let adm1 = ({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(xct.sump) - {$run1}.v(xct.sumn))
+let adm2 = ({$run5}.v(aop) - {$run5}.v(aon)) / ({$run5}.v(xct.sump) - {$run5}.v(xct.sumn))
 
 * The DM loop gain rises from zero at DC (C_int is the only feedback), so its crossover is the first fall above 1 MHz.
 * The phase is taken from the real and imaginary parts at the crossover and placed in (-360, 0], which avoids the
@@ -252,7 +182,12 @@ let cm1_re = real(tcm1)
 let cm1_im = imag(tcm1)
 let cm2_re = real(tcm2)
 let cm2_im = imag(tcm2)
-let adm_db = db(adm)
+let adm1_db = db(adm1)
+let adm2_db = db(adm2)
+* Every measure starts at -1, so one that fails is caught below instead of keeping an old value
+foreach name f_dm1 f_dm2 f_cm1 f_cm2 f_ota1 f_ota2 gain1 gain2
+  let $name = -1
+end
 meas ac f_dm1 when dm1_db=0 fall=1 from=1e6 to=2e9
 meas ac re_dm1 find dm1_re at=f_dm1
 meas ac im_dm1 find dm1_im at=f_dm1
@@ -265,7 +200,15 @@ meas ac im_cm1 find cm1_im at=f_cm1
 meas ac f_cm2 when cm2_db=0 fall=1 from=1e3 to=2e9
 meas ac re_cm2 find cm2_re at=f_cm2
 meas ac im_cm2 find cm2_im at=f_cm2
-meas ac gain_lf find adm_db at=10
+meas ac gain1 find adm1_db at=10
+meas ac gain2 find adm2_db at=10
+meas ac f_ota1 when adm1_db=0 fall=1 from=1e5 to=5e9
+meas ac f_ota2 when adm2_db=0 fall=1 from=1e5 to=5e9
+
+let missing = 0
+foreach name f_dm1 f_dm2 f_cm1 f_cm2 f_ota1 f_ota2 gain1 gain2
+  let missing = missing + ($name lt 0)
+end
 
 let ph_dm1 = 180 / pi * ph(re_dm1 + j(im_dm1))
 let ph_dm2 = 180 / pi * ph(re_dm2 + j(im_dm2))
@@ -295,22 +238,35 @@ let pm_cm = pm_cm1
 if pm_cm2 < pm_cm1
   let pm_cm = pm_cm2
 end
+let ota_gain = gain1
+if gain2 < gain1
+  let ota_gain = gain2
+end
+let ota_ugf = f_ota1 / 1e6
+if f_ota2 < f_ota1
+  let ota_ugf = f_ota2 / 1e6
+end
 let ugf1 = f_dm1 / 1e6
 let ugf2 = f_dm2 / 1e6
 let ugfc1 = f_cm1 / 1e6
 let ugfc2 = f_cm2 / 1e6
 
+if missing > 0
+  echo "Error: $&missing measures found no crossing"
+end
 echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
 echo "pm_dm_phi1_deg = $&pm_dm1"
 echo "pm_dm_phi2_deg = $&pm_dm2"
 echo "pm_cm_phi1_deg = $&pm_cm1"
 echo "pm_cm_phi2_deg = $&pm_cm2"
-echo "gain_db = $&gain_lf"
-echo "ugf_mhz = $&ugf1"
-echo "ugf_phi2_mhz = $&ugf2"
+echo "ota_gain_db = $&ota_gain"
+echo "ota_ugf_mhz = $&ota_ugf"
+echo "loop_ugf_mhz = $&ugf1"
+echo "loop_ugf_phi2_mhz = $&ugf2"
 echo "ugf_cm_mhz = $&ugfc1"
 echo "ugf_cm_phi2_mhz = $&ugfc2"
 echo "balance_input_mv = $input_offset"
+echo "ota_offset_mv = $ota_offset"
 .endc
 .end
