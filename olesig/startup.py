@@ -10,6 +10,7 @@ from olesig import waves
 SAMPLE_LEAD = 1e-9
 BAND = 10e-3
 FINAL_SAMPLES = 20
+DRIFT_SAMPLES = 10
 
 COLUMNS = ("clk", "vcm", "y1p", "y1n", "x2p", "x2n")
 
@@ -27,6 +28,15 @@ def settling_time(instants, values, band=BAND):
     return float(instants[first]), final
 
 
+def drift(values):
+    """Mean of the last DRIFT_SAMPLES samples minus the mean of the ones before them, which shows a slow tail that
+    the settling band misses when the run is short."""
+    values = np.asarray(values)
+    if values.size < 2 * DRIFT_SAMPLES:
+        raise waves.WaveError(f"only {values.size} cycle samples")
+    return float(np.mean(values[-DRIFT_SAMPLES:]) - np.mean(values[-2 * DRIFT_SAMPLES:-DRIFT_SAMPLES]))
+
+
 def figures(data, vdd):
     time = data["time"]
     rises = waves.crossings(time, data["clk"], vdd / 2, +1)
@@ -39,8 +49,10 @@ def figures(data, vdd):
     vcm = float(waves.sample(time, data["vcm"], instants[-1:])[0])
     ct_time, ct_final = settling_time(instants, ct)
     sc_time, sc_final = settling_time(instants, sc)
+    drifts = [drift(ct), drift(sc)]
     return {"time_us": 1e6 * max(ct_time, sc_time), "ct_time_us": 1e6 * ct_time, "sc_time_us": 1e6 * sc_time,
-            "ct_cm_offset_mv": 1e3 * (ct_final - vcm), "sc_cm_offset_mv": 1e3 * (sc_final - vcm)}
+            "ct_cm_offset_mv": 1e3 * (ct_final - vcm), "sc_cm_offset_mv": 1e3 * (sc_final - vcm),
+            "final_drift_mv": 1e3 * max(drifts, key=abs)}
 
 
 def main(argv=None):

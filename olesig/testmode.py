@@ -13,6 +13,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from olesig import loop, waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -149,8 +151,8 @@ def test_deck(header, netlist, stop_time):
         ".param ramp_start=1 ramp_time=1p clock_start=5n reset_release=20n",
         inline(ROOT / "spice" / "olesig.spice"),
         inline(ROOT / "benches" / "olesig_bench.spice"),
-        ".save v(clk) v(rst_n) v(done) v(xdut.dacon) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2)"
-        " v(count1) v(count0)",
+        ".save v(clk) v(rst_n) v(done) v(xdut.dacon) v(xdut.y1p) v(xdut.y1n) v(count7) v(count6) v(count5) v(count4)"
+        " v(count3) v(count2) v(count1) v(count0)",
         # The charge tolerance of the conversion deck. KLU found no operating point here at ss_cold.
         ".options chgtol=5e-14",
         f".tran 1n {stop_time:.4g}",
@@ -163,9 +165,10 @@ def test_deck(header, netlist, stop_time):
         "let rst_n = v(rst_n)",
         "let done = v(done)",
         "let dacon = v(xdut.dacon)",
+        "let y1 = v(xdut.y1p) - v(xdut.y1n)",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata testmode.txt clk rst_n done dacon",
+        "wrdata testmode.txt clk rst_n done dacon y1",
         "let last = length(done) - 1",
         "let done_level = done[last]",
         "echo \"done_level = $&done_level\"",
@@ -186,6 +189,27 @@ def ramp_edge_delay(data, vdd):
         raise TestModeError("the R-DAC is never enabled")
     before = rises[rises < dacon[0]]
     return float(dacon[0] - before[-1])
+
+
+def ramp_errors(data, vdd, ramp_time):
+    """Zero crossing of y1 in each ramp minus the ramp time predicted from R_pre,path and C_int, in clock periods.
+
+    Each ramp starts when DACON rises. Unlike the count, this is not rounded to a cycle, so it shows a shift in the
+    simulated ramp that is far smaller than one code.
+    """
+    time = data["time"]
+    starts = waves.crossings(time, data["dacon"], vdd / 2, +1)
+    if starts.size < 2:
+        raise TestModeError(f"{starts.size} ramps found, expected 2")
+    errors = []
+    for start in starts[:2]:
+        after = time >= start
+        crossings = np.concatenate([waves.crossings(time[after], data["y1"][after], 0.0, direction)
+                                    for direction in (+1, -1)])
+        if crossings.size == 0:
+            raise TestModeError(f"y1 never crosses zero after the ramp at {start * 1e9:.1f} ns")
+        errors.append((float(crossings.min()) - start - ramp_time) / PERIOD)
+    return errors
 
 
 def main(argv=None):
@@ -209,9 +233,10 @@ def main(argv=None):
         if levels["done_level"] < vdd / 2:
             raise TestModeError("DONE never rose")
         count = read_count([levels[f"count_bit{index}"] for index in range(7, -1, -1)], vdd)
-        data = waves.read_wrdata(folder / "testmode.txt", ("clk", "rst_n", "done", "dacon"))
+        data = waves.read_wrdata(folder / "testmode.txt", ("clk", "rst_n", "done", "dacon", "y1"))
         edge = ramp_edge_delay(data, vdd)
         predicted = predicted_sum(V_TEST, V_RT, r_pre_path, c_int, edge)
+        ramp_error = max(ramp_errors(data, vdd, V_TEST * r_pre_path * c_int / V_RT), key=abs)
     except (KeyError, ValueError, TestModeError, OSError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
@@ -221,6 +246,7 @@ def main(argv=None):
     print(f"r_pre_path_kohm = {r_pre_path / 1e3:.6g}")
     print(f"c_int_pf = {c_int * 1e12:.6g}")
     print(f"edge_delay_ns = {edge * 1e9:.4g}")
+    print(f"ramp_error_cycles = {ramp_error:.4f}")
     return 0
 
 

@@ -51,3 +51,19 @@ def test_main_needs_its_file(tmp_path, monkeypatch):
     assert startup.main([str(tmp_path)]) == 1
     write_wrdata(tmp_path / "startup.txt", ramp_record(0.3e-6, 0.3e-6, stop=4e-6))
     assert startup.main([str(tmp_path)]) == 0
+
+
+def test_drift_shows_a_slow_tail_of_either_sign_in_either_stage():
+    settled = startup.figures(ramp_record(0.1e-6, 0.1e-6, stop=3e-6), VDD)
+    assert abs(settled["final_drift_mv"]) < 0.1
+    for ct_tail, sc_tail in ((2e-3, 0.0), (0.0, -2e-3)):
+        record = ramp_record(0.1e-6, 0.1e-6, stop=3e-6)
+        time = record["time"]
+        tail = np.where(time > 2e-6, (time - 2e-6) / 1e-6, 0.0)
+        for name in ("y1p", "y1n"):
+            record[name] = record[name] + ct_tail * tail
+        for name in ("x2p", "x2n"):
+            record[name] = record[name] + sc_tail * tail
+        # 2 mV a microsecond, and the two windows' centres lie 10 cycles (0.25 us) apart
+        expected = 1e3 * (ct_tail + sc_tail) * 0.25
+        assert startup.figures(record, VDD)["final_drift_mv"] == pytest.approx(expected, rel=0.05)

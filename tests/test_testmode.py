@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from olesig import loop, testmode
@@ -50,3 +51,36 @@ def test_figures_from_a_log():
         testmode.parse_figures(log, ("count_bit6",))
     with pytest.raises(testmode.TestModeError):
         testmode.parse_figures(log + "c_int = 2\n", ("c_int",))
+
+
+def ramp_record(first_late, second_late, ramp_time=800e-9):
+    """DACON rises at 2 us and 5 us; y1 falls through zero in the first ramp and rises through it in the second."""
+    time = np.arange(0.0, 8e-6, 0.5e-9)
+    starts = (2e-6, 5e-6)
+    dacon = np.where(((time > starts[0]) & (time < 4e-6)) | (time > starts[1]), 1.8, 0.0)
+    slope = 0.25 / ramp_time
+    y1 = np.where(time < starts[0], 0.25, 0.25 - slope * (time - starts[0] - first_late))
+    y1 = np.where(time < starts[0] + first_late, 0.25, y1)
+    y1 = np.where(time >= 4e-6, -0.25, y1)
+    y1 = np.where(time > starts[1] + second_late, -0.25 + slope * (time - starts[1] - second_late), y1)
+    y1 = np.clip(y1, -0.25, 0.25)
+    return {"time": time, "dacon": dacon, "y1": y1}
+
+
+def test_ramp_errors_in_periods_for_each_ramp():
+    errors = testmode.ramp_errors(ramp_record(17.5e-9, -5e-9), 1.8, 800e-9)
+    assert errors == pytest.approx([0.7, -0.2], abs=0.01)
+    # A ramp time twice too long reads as 32 periods early in both ramps
+    errors = testmode.ramp_errors(ramp_record(0.0, 0.0), 1.8, 1600e-9)
+    assert errors == pytest.approx([-32.0, -32.0], abs=0.01)
+
+
+def test_ramp_errors_need_two_ramps_and_a_crossing():
+    record = ramp_record(0.0, 0.0)
+    record["dacon"] = np.where(record["time"] > 5e-6, 1.8, 0.0)
+    with pytest.raises(testmode.TestModeError):
+        testmode.ramp_errors(record, 1.8, 800e-9)
+    record = ramp_record(0.0, 0.0)
+    record["y1"] = np.full(record["time"].shape, 0.25)
+    with pytest.raises(testmode.TestModeError):
+        testmode.ramp_errors(record, 1.8, 800e-9)
