@@ -31,7 +31,6 @@ def cut_deck(text, cycles, library, netlists, root):
 
     stop = CLOCK_START + cycles * PERIOD
     body = []
-    settings = []
     skipping = False
     for line in lines[1:]:
         if re.match(r"\.control\b", line, re.I):
@@ -40,11 +39,7 @@ def cut_deck(text, cycles, library, netlists, root):
             skipping = False
         elif re.match(r"\.end\b", line, re.I):
             break
-        elif skipping:
-            # The truncation tolerance is a control variable, so it is the one control line that is kept
-            if re.match(r"\s*set\s+xtrtol\s*=", line, re.I):
-                settings.append(line.strip())
-        else:
+        elif not skipping:
             line = re.sub(r"^\.tran\s+(\S+)\s+\S+", lambda match: f".tran {match.group(1)} {stop:.6g}", line,
                           flags=re.I)
             body.append(line.replace("$ROOT", str(root)))
@@ -58,7 +53,6 @@ def cut_deck(text, cycles, library, netlists, root):
         *body,
         ".control",
         "set num_threads=1",
-        *settings,
         "run",
         ".endc",
         ".end",

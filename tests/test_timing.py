@@ -22,14 +22,6 @@ def test_conversion_deck_cut_to_100_cycles():
     assert deck.count(".control") == 1 and "set num_threads=1" in deck
 
 
-def test_truncation_tolerance_is_kept_and_nothing_else_from_control():
-    deck = cut("title\n.tran 1n 7010n\n.control\nset xtrtol=7\nset other=1\nrun\n.endc\n.end\n")
-    control = deck[deck.index(".control"):]
-    assert "set xtrtol=7" in control and control.index("set xtrtol=7") < control.index("run")
-    assert "set other" not in deck
-    assert "set xtrtol" not in cut("title\n.tran 1n 7010n\n.control\nrun\n.endc\n.end\n")
-
-
 def test_stop_follows_the_cycle_count():
     deck = cut("title\n.tran 1n 7010n\n.end\n", cycles=2)
     assert ".tran 1n 5.5e-08" in deck
