@@ -20,31 +20,57 @@ vrefn vrefn_source 0 0.4
 rrefn vrefn_source vrefn 10
 crefn vrefn 0 100p
 
-* With the bit at 1 the legs sit on VREFN (P side) and VREFP (N side), so the input starts at full scale to balance them
-vinp inp_source 0 1.4
+* input from a 100 Ohm driver, set by the balance search
+vinp inp_source 0 0.9
 rinp inp_source inp 100
-vinn inn_source 0 0.4
+vinn inn_source 0 0.9
 rinn inn_source inn 100
 
-* control levels of run mode, through a logic cell's output resistance
-von on_source 0 {vdd}
-ron on_source on 1k
-voff off_source 0 0
-roff off_source off 1k
+* control levels of run mode, each from its own driver of about 1 kOhm, so no two pins share a node
+.subckt level out value=0
+vlevel source 0 {value}
+rlevel source out 1k
+.ends
+xbit bit level value={vdd}
+xbitb bitb level value=0
+xprer prer level value=0
+xin_en in_en level value={vdd}
+xt_swap t_swap level value=0
+xres_en res_en level value={vdd}
+xclkr clkr level value=0
+xcdac_en cdac_en level value={vdd}
+xpass pass level value=0
+xtrim0 trim0 level value={vdd}
+xtrim1 trim1 level value={vdd}
+xtrim2 trim2 level value=0
+vdacon dacon_source 0 {vdd}
+rdacon dacon_source dacon 1k
 
-* clock phases, held in the phi1 state first
-vphase phase_source 0 {vdd}
-rphase phase_source phase 50
-vphaseb phaseb_source 0 0
-rphaseb phaseb_source phaseb 50
+* clock phases, each from its own driver, held in the phi1 state first
+vphi1 phi1_source 0 {vdd}
+rphi1 phi1_source phi1 200
+vphi1b phi1b_source 0 0
+rphi1b phi1b_source phi1b 200
+vphi1e phi1e_source 0 {vdd}
+rphi1e phi1e_source phi1e 200
+vphi1eb phi1eb_source 0 0
+rphi1eb phi1eb_source phi1eb 200
+vphi2 phi2_source 0 0
+rphi2 phi2_source phi2 200
+vphi2b phi2b_source 0 {vdd}
+rphi2b phi2b_source phi2b 200
+vphi2e phi2e_source 0 0
+rphi2e phi2e_source phi2e 200
+vphi2eb phi2eb_source 0 {vdd}
+rphi2eb phi2eb_source phi2eb 200
 
 * DUT: OUTP and OUTN are the network side of the DM probes, OTA_OUTP and OTA_OUTN the amplifier side
-xct vdd 0 ibias ib_sc inp inn vcm vrefp vrefn vtp vtn outp outn x2p x2n phase phaseb phaseb phase
-+ on off on off on off on aop aon cmo cmi ct_integrator
+xct vdd 0 ibias ib_sc inp inn vcm vrefp vrefn vtp vtn outp outn x2p x2n phi1 phi1b phi2 phi2b
++ bit bitb dacon prer in_en t_swap res_en aop aon cmo cmi ct_integrator
 
 * next stage, as the top level connects it
-xsc vdd 0 ib_sc outp outn x2p x2n vcm vrefp vrefn phase phaseb phase phaseb phaseb phase phaseb phase off
-+ on off on off on on off sc_integrator
+xsc vdd 0 ib_sc outp outn x2p x2n vcm vrefp vrefn phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkr
++ bit bitb cdac_en pass trim0 trim1 trim2 sc_integrator
 
 * top-level wire loads on y1, x2 and the SC bias line
 cw_y1p outp 0 25f
@@ -65,208 +91,204 @@ iprobec 0 cmi dc 0 ac 0
 
 .control
 set num_threads=1
-
-* The DM loop has no DC path, so under mismatch the outputs would rail. A fixed count of bisection steps on the
-* differential input holds y1 at zero, as the modulator loop does, before any AC run. The search state lives in
-* the const plot because every op makes a plot of its own.
+op
+let supply = v(vdd)
+set supply = $&supply
+destroy $curplot
 setplot const
-let low = -0.05
-let high = 0.05
-let middle = 0
-let step = 0
-while step < 36
-  let middle = (low + high) / 2
-  alter vinp dc = 1.4 + middle / 2
-  alter vinn dc = 0.4 - middle / 2
-  op
-  let y1 = v(outp) - v(outn)
-  let vid = 1000 * (v(xct.sumn) - v(xct.sump))
-  let vsup = v(vdd)
-  set ota_offset = $&vid
-  set balance = $&y1
-  set supply = $&vsup
-  destroy $curplot
-  setplot const
-  if $balance > 0
-    let high = middle
+set pm_dm_worst = 360
+set pm_cm_worst = 360
+set gain_worst = 1000
+set ugf_worst = 1e6
+set missing = 0
+
+* Two leg states: on the references with the bit at 1 (run mode, where VREFN feeds the P side) and on VTP and VTN
+* (the hold and the impulse test's observation). Each is balanced at DC and then run in both clock-phase states.
+foreach legs 1 0
+  if $legs = 1
+    set state = refs
+    alter vdacon dc = $supply
+    set centre = 0.5
   else
-    let low = middle
+    set state = zero
+    alter vdacon dc = 0
+    set centre = 0
   end
-  let step = step + 1
-end
-let offset = middle * 1000
-set input_offset = $&offset
-if abs($balance) > 0.01
-  echo "Error: the DC point did not balance, y1 = $balance V"
+  foreach name phi1 phi1e phi2b phi2eb
+    alter v$name dc = $supply
+  end
+  foreach name phi1b phi1eb phi2 phi2e
+    alter v$name dc = 0
+  end
+
+  * The DM loop has no DC path, so under mismatch the outputs would rail. A fixed count of bisection steps on the
+  * differential input holds y1 at zero, as the modulator loop does, before any AC run. The search state lives in
+  * the const plot because every op makes a plot of its own.
+  let low = $centre - 0.025
+  let high = $centre + 0.025
+  let middle = $centre
+  let step = 0
+  while step < 36
+    let middle = (low + high) / 2
+    alter vinp dc = 0.9 + middle
+    alter vinn dc = 0.9 - middle
+    op
+    let y1 = v(outp) - v(outn)
+    let vid = 1000 * (v(xct.sumn) - v(xct.sump))
+    set balance = $&y1
+    set ota_offset_{$state} = $&vid
+    destroy $curplot
+    setplot const
+    if $balance > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let offset = 2000 * (middle - $centre)
+  set balance_input_{$state} = $&offset
+  if abs($balance) > 0.01
+    echo "Error: the DC point did not balance with the legs in state $state, y1 = $balance V"
+  end
+
+  * phi1 state samples y1 onto Cs; in the phi2 state the sampling switches open and C_g joins the sum nodes
+  foreach phase 1 2
+    if $phase = 2
+      foreach name phi1 phi1e phi2b phi2eb
+        alter v$name dc = 0
+      end
+      foreach name phi1b phi1eb phi2 phi2e
+        alter v$name dc = $supply
+      end
+    end
+
+    * four runs: DM voltage, DM current, CM voltage and CM current injection
+    alter @vprobep[acmag] = 1
+    alter @vproben[acmag] = -1
+    ac dec 40 1 10g
+    set run1 = $curplot
+    alter @vprobep[acmag] = 0
+    alter @vproben[acmag] = 0
+    alter @iprobep[acmag] = 1
+    alter @iproben[acmag] = -1
+    ac dec 40 1 10g
+    set run2 = $curplot
+    alter @iprobep[acmag] = 0
+    alter @iproben[acmag] = 0
+    alter @vprobec[acmag] = 1
+    ac dec 40 1 10g
+    set run3 = $curplot
+    alter @vprobec[acmag] = 0
+    alter @iprobec[acmag] = 1
+    ac dec 40 1 10g
+    set run4 = $curplot
+    alter @iprobec[acmag] = 0
+
+    * Tian's return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driver) / v(network) and
+    * Ti = i(into driver) / i(into network)
+    let tv = -({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(outp) - {$run1}.v(outn))
+    let ix = ({$run2}.i(vprobep) - {$run2}.i(vproben)) / 2
+    let ti = ix / (1 - ix)
+    let tdm = (tv * ti - 1) / (tv + ti + 2)
+    let tvc = -{$run3}.v(cmo) / {$run3}.v(cmi)
+    let ixc = {$run4}.i(vprobec)
+    let tic = ixc / (1 - ixc)
+    let tcm = (tvc * tic - 1) / (tvc + tic + 2)
+
+    * amplifier gain with its load, from the voltage-injection run (VOP rises when VIP < VIN)
+    let adm = ({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(xct.sump) - {$run1}.v(xct.sumn))
+
+    * The DM loop gain rises from zero at DC (C_int is the only feedback), so its crossover is the first fall
+    * above 1 MHz. The phase is taken from the real and imaginary parts at the crossover and placed in
+    * (-360, 0], which avoids the 360 degree slips of an unwrapped phase through the CM loop's sense doublet.
+    * Every measure starts at -1, so one that fails is caught instead of keeping an old value.
+    let dm_db = db(tdm)
+    let cm_db = db(tcm)
+    let dm_re = real(tdm)
+    let dm_im = imag(tdm)
+    let cm_re = real(tcm)
+    let cm_im = imag(tcm)
+    let adm_db = db(adm)
+    foreach name f_dm f_cm f_ota gain
+      let $name = -1
+    end
+    meas ac f_dm when dm_db=0 fall=1 from=1e6 to=2e9
+    meas ac f_cm when cm_db=0 fall=1 from=1e3 to=2e9
+    meas ac f_ota when adm_db=0 fall=1 from=1e5 to=5e9
+    meas ac gain find adm_db at=10
+    foreach name f_dm f_cm f_ota gain
+      if $name lt 0
+        set missing = 1
+      end
+    end
+    if $missing = 0
+      meas ac re_dm find dm_re at=f_dm
+      meas ac im_dm find dm_im at=f_dm
+      meas ac re_cm find cm_re at=f_cm
+      meas ac im_cm find cm_im at=f_cm
+      let ph_dm = 180 / pi * ph(re_dm + j(im_dm))
+      let ph_cm = 180 / pi * ph(re_cm + j(im_cm))
+      if ph_dm > 0
+        let ph_dm = ph_dm - 360
+      end
+      if ph_cm > 0
+        let ph_cm = ph_cm - 360
+      end
+      let pm_dm = 180 + ph_dm
+      let pm_cm = 180 + ph_cm
+      let loop_ugf = f_dm / 1e6
+      let cm_ugf = f_cm / 1e6
+      let ota_ugf = f_ota / 1e6
+      set pm_dm_{$state}_phi{$phase} = $&pm_dm
+      set pm_cm_{$state}_phi{$phase} = $&pm_cm
+      set loop_ugf_{$state}_phi{$phase} = $&loop_ugf
+      set cm_ugf_{$state}_phi{$phase} = $&cm_ugf
+      if pm_dm < $pm_dm_worst
+        set pm_dm_worst = $&pm_dm
+      end
+      if pm_cm < $pm_cm_worst
+        set pm_cm_worst = $&pm_cm
+      end
+      if gain < $gain_worst
+        set gain_worst = $&gain
+      end
+      if ota_ugf < $ugf_worst
+        set ugf_worst = $&ota_ugf
+      end
+    end
+    destroy all
+    setplot const
+  end
 end
 
-* four runs for each state (DM voltage, DM current, CM voltage and CM current injection)
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = -1
-ac dec 40 1 10g
-set run1 = $curplot
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = -1
-ac dec 40 1 10g
-set run2 = $curplot
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter @vprobec[acmag] = 1
-ac dec 40 1 10g
-set run3 = $curplot
-alter @vprobec[acmag] = 0
-alter @iprobec[acmag] = 1
-ac dec 40 1 10g
-set run4 = $curplot
-alter @iprobec[acmag] = 0
-
-* phi2 state: the sampling switches open, so only their parasitics stay on y1, and C_g joins the sum nodes
-alter vphase dc = 0
-alter vphaseb dc = $supply
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = -1
-ac dec 40 1 10g
-set run5 = $curplot
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = -1
-ac dec 40 1 10g
-set run6 = $curplot
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter @vprobec[acmag] = 1
-ac dec 40 1 10g
-set run7 = $curplot
-alter @vprobec[acmag] = 0
-alter @iprobec[acmag] = 1
-ac dec 40 1 10g
-set run8 = $curplot
-
-* Tian's return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driver) / v(network) and Ti = i(into driver) / i(into network)
-let tv1 = -({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(outp) - {$run1}.v(outn))
-let ix1 = ({$run2}.i(vprobep) - {$run2}.i(vproben)) / 2
-let ti1 = ix1 / (1 - ix1)
-let tdm1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let tvc1 = -{$run3}.v(cmo) / {$run3}.v(cmi)
-let ixc1 = {$run4}.i(vprobec)
-let tic1 = ixc1 / (1 - ixc1)
-let tcm1 = (tvc1 * tic1 - 1) / (tvc1 + tic1 + 2)
-let tv2 = -({$run5}.v(aop) - {$run5}.v(aon)) / ({$run5}.v(outp) - {$run5}.v(outn))
-let ix2 = ({$run6}.i(vprobep) - {$run6}.i(vproben)) / 2
-let ti2 = ix2 / (1 - ix2)
-let tdm2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
-let tvc2 = -{$run7}.v(cmo) / {$run7}.v(cmi)
-let ixc2 = {$run8}.i(vprobec)
-let tic2 = ixc2 / (1 - ixc2)
-let tcm2 = (tvc2 * tic2 - 1) / (tvc2 + tic2 + 2)
-
-* amplifier gain with its load in each state, from the voltage-injection runs (VOP rises when VIP < VIN)
-let adm1 = ({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(xct.sump) - {$run1}.v(xct.sumn))
-let adm2 = ({$run5}.v(aop) - {$run5}.v(aon)) / ({$run5}.v(xct.sump) - {$run5}.v(xct.sumn))
-
-* The DM loop gain rises from zero at DC (C_int is the only feedback), so its crossover is the first fall above 1 MHz.
-* The phase is taken from the real and imaginary parts at the crossover and placed in (-360, 0], which avoids the
-* 360 degree slips of an unwrapped phase through the CM loop's sense doublet.
-let dm1_db = db(tdm1)
-let dm2_db = db(tdm2)
-let cm1_db = db(tcm1)
-let cm2_db = db(tcm2)
-let dm1_re = real(tdm1)
-let dm1_im = imag(tdm1)
-let dm2_re = real(tdm2)
-let dm2_im = imag(tdm2)
-let cm1_re = real(tcm1)
-let cm1_im = imag(tcm1)
-let cm2_re = real(tcm2)
-let cm2_im = imag(tcm2)
-let adm1_db = db(adm1)
-let adm2_db = db(adm2)
-* Every measure starts at -1, so one that fails is caught below instead of keeping an old value
-foreach name f_dm1 f_dm2 f_cm1 f_cm2 f_ota1 f_ota2 gain1 gain2
-  let $name = -1
+if $missing > 0
+  echo "Error: a loop or amplifier crossover was not found"
+else
+  echo "pm_dm_deg = $pm_dm_worst"
+  echo "pm_cm_deg = $pm_cm_worst"
+  echo "ota_gain_db = $gain_worst"
+  echo "ota_ugf_mhz = $ugf_worst"
+  echo "pm_dm_refs_phi1_deg = $pm_dm_refs_phi1"
+  echo "pm_cm_refs_phi1_deg = $pm_cm_refs_phi1"
+  echo "loop_ugf_refs_phi1_mhz = $loop_ugf_refs_phi1"
+  echo "cm_ugf_refs_phi1_mhz = $cm_ugf_refs_phi1"
+  echo "pm_dm_refs_phi2_deg = $pm_dm_refs_phi2"
+  echo "pm_cm_refs_phi2_deg = $pm_cm_refs_phi2"
+  echo "loop_ugf_refs_phi2_mhz = $loop_ugf_refs_phi2"
+  echo "cm_ugf_refs_phi2_mhz = $cm_ugf_refs_phi2"
+  echo "balance_input_refs_mv = $balance_input_refs"
+  echo "ota_offset_refs_mv = $ota_offset_refs"
+  echo "pm_dm_zero_phi1_deg = $pm_dm_zero_phi1"
+  echo "pm_cm_zero_phi1_deg = $pm_cm_zero_phi1"
+  echo "loop_ugf_zero_phi1_mhz = $loop_ugf_zero_phi1"
+  echo "cm_ugf_zero_phi1_mhz = $cm_ugf_zero_phi1"
+  echo "pm_dm_zero_phi2_deg = $pm_dm_zero_phi2"
+  echo "pm_cm_zero_phi2_deg = $pm_cm_zero_phi2"
+  echo "loop_ugf_zero_phi2_mhz = $loop_ugf_zero_phi2"
+  echo "cm_ugf_zero_phi2_mhz = $cm_ugf_zero_phi2"
+  echo "balance_input_zero_mv = $balance_input_zero"
+  echo "ota_offset_zero_mv = $ota_offset_zero"
 end
-meas ac f_dm1 when dm1_db=0 fall=1 from=1e6 to=2e9
-meas ac re_dm1 find dm1_re at=f_dm1
-meas ac im_dm1 find dm1_im at=f_dm1
-meas ac f_dm2 when dm2_db=0 fall=1 from=1e6 to=2e9
-meas ac re_dm2 find dm2_re at=f_dm2
-meas ac im_dm2 find dm2_im at=f_dm2
-meas ac f_cm1 when cm1_db=0 fall=1 from=1e3 to=2e9
-meas ac re_cm1 find cm1_re at=f_cm1
-meas ac im_cm1 find cm1_im at=f_cm1
-meas ac f_cm2 when cm2_db=0 fall=1 from=1e3 to=2e9
-meas ac re_cm2 find cm2_re at=f_cm2
-meas ac im_cm2 find cm2_im at=f_cm2
-meas ac gain1 find adm1_db at=10
-meas ac gain2 find adm2_db at=10
-meas ac f_ota1 when adm1_db=0 fall=1 from=1e5 to=5e9
-meas ac f_ota2 when adm2_db=0 fall=1 from=1e5 to=5e9
-
-let missing = 0
-foreach name f_dm1 f_dm2 f_cm1 f_cm2 f_ota1 f_ota2 gain1 gain2
-  let missing = missing + ($name lt 0)
-end
-
-let ph_dm1 = 180 / pi * ph(re_dm1 + j(im_dm1))
-let ph_dm2 = 180 / pi * ph(re_dm2 + j(im_dm2))
-let ph_cm1 = 180 / pi * ph(re_cm1 + j(im_cm1))
-let ph_cm2 = 180 / pi * ph(re_cm2 + j(im_cm2))
-if ph_dm1 > 0
-  let ph_dm1 = ph_dm1 - 360
-end
-if ph_dm2 > 0
-  let ph_dm2 = ph_dm2 - 360
-end
-if ph_cm1 > 0
-  let ph_cm1 = ph_cm1 - 360
-end
-if ph_cm2 > 0
-  let ph_cm2 = ph_cm2 - 360
-end
-let pm_dm1 = 180 + ph_dm1
-let pm_dm2 = 180 + ph_dm2
-let pm_cm1 = 180 + ph_cm1
-let pm_cm2 = 180 + ph_cm2
-let pm_dm = pm_dm1
-if pm_dm2 < pm_dm1
-  let pm_dm = pm_dm2
-end
-let pm_cm = pm_cm1
-if pm_cm2 < pm_cm1
-  let pm_cm = pm_cm2
-end
-let ota_gain = gain1
-if gain2 < gain1
-  let ota_gain = gain2
-end
-let ota_ugf = f_ota1 / 1e6
-if f_ota2 < f_ota1
-  let ota_ugf = f_ota2 / 1e6
-end
-let ugf1 = f_dm1 / 1e6
-let ugf2 = f_dm2 / 1e6
-let ugfc1 = f_cm1 / 1e6
-let ugfc2 = f_cm2 / 1e6
-
-if missing > 0
-  echo "Error: $&missing measures found no crossing"
-end
-echo "pm_dm_deg = $&pm_dm"
-echo "pm_cm_deg = $&pm_cm"
-echo "pm_dm_phi1_deg = $&pm_dm1"
-echo "pm_dm_phi2_deg = $&pm_dm2"
-echo "pm_cm_phi1_deg = $&pm_cm1"
-echo "pm_cm_phi2_deg = $&pm_cm2"
-echo "ota_gain_db = $&ota_gain"
-echo "ota_ugf_mhz = $&ota_ugf"
-echo "loop_ugf_mhz = $&ugf1"
-echo "loop_ugf_phi2_mhz = $&ugf2"
-echo "ugf_cm_mhz = $&ugfc1"
-echo "ugf_cm_phi2_mhz = $&ugfc2"
-echo "balance_input_mv = $input_offset"
-echo "ota_offset_mv = $ota_offset"
 .endc
 .end
