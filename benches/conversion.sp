@@ -8,11 +8,12 @@ Olesig conversion: whole modulator (olesig with ct_integrator, sc_integrator, co
 
 .save v(clk) v(rst_n) v(dout) v(xdut.bit) v(xdut.y1p) v(xdut.y1n) v(xdut.x2p) v(xdut.x2n)
 + i(vdd) i(vrefp) i(vrefn) i(vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
-* KLU, a charge tolerance of 0.05 pC in place of 0.01 pC, device bypass and a relative tolerance of 2e-3. At
-* 0.1 pC the retiming flop missed about one decision in a hundred at ss_cold, so the run counts its wrong decisions.
-* The sequencer's XSPICE devices make ngspice hold the truncation tolerance at 1. Raising it with xtrtol (3 or 7)
-* halved the run time but gave 8 to 28 wrong decisions a run, so it stays at 1.
-.options klu chgtol=5e-14 bypass=1 reltol=2e-3
+* KLU, a charge tolerance of 0.05 pC in place of 0.01 pC and a relative tolerance of 2e-3. At 0.1 pC the retiming
+* flop missed about one decision in a hundred at ss_cold, so the run counts its wrong decisions. Device bypass is
+* left off because it moved the RC test's ramp by 0.16 cycle. The sequencer's XSPICE devices make ngspice hold the
+* truncation tolerance at 1. Raising it with xtrtol (3 or 7) halved the run time but gave 8 to 28 wrong decisions
+* a run, so it stays at 1.
+.options klu chgtol=5e-14 reltol=2e-3
 .tran 1n 7010n
 
 .control
