@@ -42,7 +42,12 @@ def cut_deck(text, cycles, library, netlists, root):
         elif not skipping:
             line = re.sub(r"^\.tran\s+(\S+)\s+\S+", lambda match: f".tran {match.group(1)} {stop:.6g}", line,
                           flags=re.I)
-            body.append(line.replace("$ROOT", str(root)))
+            # An included file that names $ROOT (the sequencer's library) is inlined with the path filled in
+            include = re.match(r"\.include\s+\$ROOT/(\S+)", line, re.I)
+            if include and (pathlib.Path(root) / include.group(1)).is_file():
+                body.append((pathlib.Path(root) / include.group(1)).read_text().replace("$ROOT", str(root)))
+            else:
+                body.append(line.replace("$ROOT", str(root)))
 
     return "\n".join([
         lines[0] + f" (cut to {cycles} cycles for timing)",
@@ -79,6 +84,8 @@ def main(argv=None):
         print(f"timing: {error}", file=sys.stderr)
         return 1
 
+    # The runner starts ngspice inside the folder, so a relative folder would be looked up twice
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         run_ngspice(deck, args.out, "timing")

@@ -40,3 +40,10 @@ def test_deck_without_title_or_tran_fails():
 
 def test_missing_deck_fails(tmp_path):
     assert timing.main(["--deck", str(tmp_path / "none.sp"), "--out", str(tmp_path)]) == 1
+
+
+def test_included_file_naming_root_is_inlined(tmp_path):
+    (tmp_path / "bench.spice").write_text('.model seq d_cosim simulation="$ROOT/seq.so"\n')
+    deck = timing.cut_deck("title\n.include $ROOT/bench.spice\n.tran 1n 10n\n.end\n", 1, "/kit/lib", [], tmp_path)
+    assert f'simulation="{tmp_path}/seq.so"' in deck
+    assert "$ROOT" not in deck and "bench.spice" not in deck
