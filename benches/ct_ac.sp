@@ -1,6 +1,6 @@
-CT OTA differential and common-mode loop gain with the integrator load, both clock-phase states
+CT integrator differential and common-mode loop gain, loops broken at the cell's own pins, SC stage load in both phases
 
-* supply, bias and bench sources
+* supply, bias and references, with their source impedance
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
@@ -19,298 +19,276 @@ crefp vrefp 0 100p
 vrefn vrefn_source 0 0.4
 rrefn vrefn_source vrefn 10
 crefn vrefn 0 100p
+
+* input from a 100 Ohm driver, set by the balance search
 vinp inp_source 0 0.9
-rinp inp_source inp 1k
+rinp inp_source inp 100
 vinn inn_source 0 0.9
-rinn inn_source inn 1k
-vx2p x2p_source 0 0.9
-rx2p x2p_source x2p 200
-vx2n x2n_source 0 0.9
-rx2n x2n_source x2n 200
+rinn inn_source inn 100
 
-* switch gate levels and the SC sampling switch, which starts in its phi1 state
-von on_source 0 {vdd}
-ron on_source on 1k
-voff off_source 0 0
-roff off_source off 1k
-vsample sample_source 0 {vdd}
-rsample sample_source sample 1k
-vsampleb sampleb_source 0 0
-rsampleb sampleb_source sampleb 1k
+* control levels of run mode, each from its own driver of about 1 kOhm, so no two pins share a node
+.subckt level out value=0
+vlevel source 0 {value}
+rlevel source out 1k
+.ends
+xbit bit level value={vdd}
+xbitb bitb level value=0
+xprer prer level value=0
+xin_en in_en level value={vdd}
+xt_swap t_swap level value=0
+xres_en res_en level value={vdd}
+xclkr clkr level value=0
+xcdac_en cdac_en level value={vdd}
+xpass pass level value=0
+xtrim0 trim0 level value={vdd}
+xtrim1 trim1 level value={vdd}
+xtrim2 trim2 level value=0
+vdacon dacon_source 0 {vdd}
+rdacon dacon_source dacon 1k
 
-* SC OTA bias diode on IB_SC
-xibsc ib_sc ib_sc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
+* clock phases, each from its own driver, held in the phi1 state first
+vphi1 phi1_source 0 {vdd}
+rphi1 phi1_source phi1 200
+vphi1b phi1b_source 0 0
+rphi1b phi1b_source phi1b 200
+vphi1e phi1e_source 0 {vdd}
+rphi1e phi1e_source phi1e 200
+vphi1eb phi1eb_source 0 0
+rphi1eb phi1eb_source phi1eb 200
+vphi2 phi2_source 0 0
+rphi2 phi2_source phi2 200
+vphi2b phi2b_source 0 {vdd}
+rphi2b phi2b_source phi2b 200
+vphi2e phi2e_source 0 0
+rphi2e phi2e_source phi2e 200
+vphi2eb phi2eb_source 0 {vdd}
+rphi2eb phi2eb_source phi2eb 200
 
-* amplifier, its outputs aop and aon reach the network through the Tian probes
-x1 vdd 0 ibias ib_sc sumn sump aop aon vcm cmo cmi ct_ota
+* DUT: OUTP and OUTN are the network side of the DM probes, OTA_OUTP and OTA_OUTN the amplifier side
+xct vdd 0 ibias ib_sc inp inn vcm vrefp vrefn vtp vtn outp outn x2p x2n phi1 phi1b phi2 phi2b
++ bit bitb dacon prer in_en t_swap res_en aop aon cmo cmi ct_integrator
 
-* differential probes, where the voltage sources break the loop and the current sources inject on the network side
+* next stage, as the top level connects it
+xsc vdd 0 ib_sc outp outn x2p x2n vcm vrefp vrefn phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkr
++ bit bitb cdac_en pass trim0 trim1 trim2 sc_integrator
+
+* top-level wire loads on y1, x2 and the SC bias line
+cw_y1p outp 0 25f
+cw_y1n outn 0 25f
+cw_x2p x2p 0 20f
+cw_x2n x2n 0 20f
+cw_ib ib_sc 0 30f
+
+* differential probes: the voltage sources break the loop, the current sources inject on the network side
 vprobep outp aop dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 vproben outn aon dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
-* common-mode probe between CMO and CMI
+* common-mode probe between CM_OUT and CM_IN
 vprobec cmi cmo dc 0 ac 0
 iprobec 0 cmi dc 0 ac 0
 
-.subckt bench_tg a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xp b off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=28 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-.subckt bench_tg_small a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xp b off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-* SC stage sampling switch, sized as sc_integrator draws it
-.subckt bench_tg_sample a b on off vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xp b off a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-* 125 kOhm as ten 12.5 kOhm units
-.subckt bench_r125k a b vss
-xr1 a n1 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr2 n1 n2 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr3 n2 n3 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr4 n3 n4 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr5 n4 n5 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr6 n5 n6 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr7 n6 n7 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr8 n7 n8 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr9 n8 n9 vss sky130_fd_pr__res_high_po W=1 L=37.31
-xr10 n9 b vss sky130_fd_pr__res_high_po W=1 L=37.31
-.ends
-
-* One side of the integrator network as ct_integrator draws it, with the dummy switch closed, the R-DAC leg on VTP or
-* VTN (the zero state), S_pre open, C_g in its phi2 state and the same wire loads
-.subckt bench_side in sum out vt vref_a vref_b vt_other x2 vcm on off vdd vss
-xrin in in_r vss bench_r125k
-xsin in_r sum on off vdd vss bench_tg
-xleg_t leg vt on off vdd vss bench_tg
-xleg_a leg vref_a off on vdd vss bench_tg
-xleg_b leg vref_b off on vdd vss bench_tg
-xleg_o leg vt_other off on vdd vss bench_tg
-xrdac leg sum vss bench_r125k
-xrpre out pre vss bench_r125k
-xspre pre sum off on vdd vss bench_tg
-xcint sum out sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
-xcg gt gb sky130_fd_pr__cap_mim_m3_1 W=2.158 L=2.158 MF=1
-xgb_x2 gb x2 off on vdd vss bench_tg_small
-xgb_cm gb vcm on off vdd vss bench_tg_small
-xgb_hold gb vcm off on vdd vss bench_tg_small
-xgt_cm gt vcm off on vdd vss bench_tg_small
-xgt_sum gt sum on off vdd vss bench_tg_small
-csum sum vss 10f
-cout out vss 20f
-cplate out vss 26f
-cleg leg vss 10f
-cgb gb vss 0.2f
-.ends
-
-xsidep inp sump outn vtp vrefn vrefp vtn x2p vcm on off vdd 0 bench_side
-xsiden inn sumn outp vtn vrefp vrefn vtp x2n vcm on off vdd 0 bench_side
-
-* SC stage input: sampling switch and Cs (0.36 pF), both plates on VCM-held nodes in phi2
-.subckt bench_sample y sample sampleb vcm vdd vss
-xsw y cs_top sample sampleb vdd vss bench_tg_sample
-xcs cs_top cs_bottom sky130_fd_pr__cap_mim_m3_1 W=13.27 L=13.27 MF=1
-cbottom cs_bottom vss 6f
-xbp cs_bottom sample vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xvg cs_top sampleb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-xvgb cs_bottom sampleb vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0
-.ends
-
-xsamplep outp sample sampleb vcm vdd 0 bench_sample
-xsamplen outn sample sampleb vcm vdd 0 bench_sample
-
 .control
 set num_threads=1
-
-* The DM loop has no DC path, so under mismatch the outputs would rail. A fixed count of bisection steps on the
-* differential input holds y1 at zero, as the modulator loop does, before any AC run. The search state lives in
-* the const plot because every op makes a plot of its own.
+op
+let supply = v(vdd)
+set supply = $&supply
+destroy $curplot
 setplot const
-let low = -0.05
-let high = 0.05
-let middle = 0
-let step = 0
-while step < 50
-  let middle = (low + high) / 2
-  alter vinp dc = 0.9 + middle / 2
-  alter vinn dc = 0.9 - middle / 2
-  op
-  let y1 = v(outp) - v(outn)
-  let vsup = v(vdd)
-  set balance = $&y1
-  set supply = $&vsup
-  destroy $curplot
-  setplot const
-  if $balance > 0
-    let high = middle
+set pm_dm_worst = 360
+set pm_cm_worst = 360
+set gain_worst = 1000
+set ugf_worst = 1e6
+set missing = 0
+
+* Two leg states: on the references with the bit at 1 (run mode, where VREFN feeds the P side) and on VTP and VTN
+* (the hold and the impulse test's observation). Each is balanced at DC and then run in both clock-phase states.
+foreach legs 1 0
+  if $legs = 1
+    set state = refs
+    alter vdacon dc = $supply
+    set centre = 0.5
   else
-    let low = middle
+    set state = zero
+    alter vdacon dc = 0
+    set centre = 0
   end
-  let step = step + 1
-end
-let offset = middle * 1000
-set input_offset = $&offset
-if abs($balance) > 0.01
-  echo "Error: the DC point did not balance, y1 = $balance V"
+  foreach name phi1 phi1e phi2b phi2eb
+    alter v$name dc = $supply
+  end
+  foreach name phi1b phi1eb phi2 phi2e
+    alter v$name dc = 0
+  end
+
+  * The DM loop has no DC path, so under mismatch the outputs would rail. A fixed count of bisection steps on the
+  * differential input holds y1 at zero, as the modulator loop does, before any AC run. The search state lives in
+  * the const plot because every op makes a plot of its own.
+  let low = $centre - 0.025
+  let high = $centre + 0.025
+  let middle = $centre
+  let step = 0
+  while step < 36
+    let middle = (low + high) / 2
+    alter vinp dc = 0.9 + middle
+    alter vinn dc = 0.9 - middle
+    op
+    let y1 = v(outp) - v(outn)
+    let vid = 1000 * (v(xct.sumn) - v(xct.sump))
+    set balance = $&y1
+    set ota_offset_{$state} = $&vid
+    destroy $curplot
+    setplot const
+    if $balance > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let offset = 2000 * (middle - $centre)
+  set balance_input_{$state} = $&offset
+  if abs($balance) > 0.01
+    echo "Error: the DC point did not balance with the legs in state $state, y1 = $balance V"
+  end
+
+  * phi1 state samples y1 onto Cs; in the phi2 state the sampling switches open and C_g joins the sum nodes
+  foreach phase 1 2
+    if $phase = 2
+      foreach name phi1 phi1e phi2b phi2eb
+        alter v$name dc = 0
+      end
+      foreach name phi1b phi1eb phi2 phi2e
+        alter v$name dc = $supply
+      end
+    end
+
+    * four runs: DM voltage, DM current, CM voltage and CM current injection
+    alter @vprobep[acmag] = 1
+    alter @vproben[acmag] = -1
+    ac dec 40 1 10g
+    set run1 = $curplot
+    alter @vprobep[acmag] = 0
+    alter @vproben[acmag] = 0
+    alter @iprobep[acmag] = 1
+    alter @iproben[acmag] = -1
+    ac dec 40 1 10g
+    set run2 = $curplot
+    alter @iprobep[acmag] = 0
+    alter @iproben[acmag] = 0
+    alter @vprobec[acmag] = 1
+    ac dec 40 1 10g
+    set run3 = $curplot
+    alter @vprobec[acmag] = 0
+    alter @iprobec[acmag] = 1
+    ac dec 40 1 10g
+    set run4 = $curplot
+    alter @iprobec[acmag] = 0
+
+    * Tian's return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driver) / v(network) and
+    * Ti = i(into driver) / i(into network)
+    let tv = -({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(outp) - {$run1}.v(outn))
+    let ix = ({$run2}.i(vprobep) - {$run2}.i(vproben)) / 2
+    let ti = ix / (1 - ix)
+    let tdm = (tv * ti - 1) / (tv + ti + 2)
+    let tvc = -{$run3}.v(cmo) / {$run3}.v(cmi)
+    let ixc = {$run4}.i(vprobec)
+    let tic = ixc / (1 - ixc)
+    let tcm = (tvc * tic - 1) / (tvc + tic + 2)
+
+    * amplifier gain with its load, from the voltage-injection run (VOP rises when VIP < VIN)
+    let adm = ({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(xct.sump) - {$run1}.v(xct.sumn))
+
+    * The DM loop gain rises from zero at DC (C_int is the only feedback), so its crossover is the first fall
+    * above 1 MHz. The phase is taken from the real and imaginary parts at the crossover and placed in
+    * (-360, 0], which avoids the 360 degree slips of an unwrapped phase through the CM loop's sense doublet.
+    * Every measure starts at -1, so one that fails is caught instead of keeping an old value.
+    let dm_db = db(tdm)
+    let cm_db = db(tcm)
+    let dm_re = real(tdm)
+    let dm_im = imag(tdm)
+    let cm_re = real(tcm)
+    let cm_im = imag(tcm)
+    let adm_db = db(adm)
+    foreach name f_dm f_cm f_ota gain
+      let $name = -1
+    end
+    meas ac f_dm when dm_db=0 fall=1 from=1e6 to=2e9
+    meas ac f_cm when cm_db=0 fall=1 from=1e3 to=2e9
+    meas ac f_ota when adm_db=0 fall=1 from=1e5 to=5e9
+    meas ac gain find adm_db at=10
+    foreach name f_dm f_cm f_ota gain
+      if $name lt 0
+        set missing = 1
+      end
+    end
+    if $missing = 0
+      meas ac re_dm find dm_re at=f_dm
+      meas ac im_dm find dm_im at=f_dm
+      meas ac re_cm find cm_re at=f_cm
+      meas ac im_cm find cm_im at=f_cm
+      let ph_dm = 180 / pi * ph(re_dm + j(im_dm))
+      let ph_cm = 180 / pi * ph(re_cm + j(im_cm))
+      if ph_dm > 0
+        let ph_dm = ph_dm - 360
+      end
+      if ph_cm > 0
+        let ph_cm = ph_cm - 360
+      end
+      let pm_dm = 180 + ph_dm
+      let pm_cm = 180 + ph_cm
+      let loop_ugf = f_dm / 1e6
+      let cm_ugf = f_cm / 1e6
+      let ota_ugf = f_ota / 1e6
+      set pm_dm_{$state}_phi{$phase} = $&pm_dm
+      set pm_cm_{$state}_phi{$phase} = $&pm_cm
+      set loop_ugf_{$state}_phi{$phase} = $&loop_ugf
+      set cm_ugf_{$state}_phi{$phase} = $&cm_ugf
+      if pm_dm < $pm_dm_worst
+        set pm_dm_worst = $&pm_dm
+      end
+      if pm_cm < $pm_cm_worst
+        set pm_cm_worst = $&pm_cm
+      end
+      if gain < $gain_worst
+        set gain_worst = $&gain
+      end
+      if ota_ugf < $ugf_worst
+        set ugf_worst = $&ota_ugf
+      end
+    end
+    destroy all
+    setplot const
+  end
 end
 
-* four runs for each state (DM voltage, DM current, CM voltage and CM current injection)
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = -1
-ac dec 40 1 10g
-set run1 = $curplot
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = -1
-ac dec 40 1 10g
-set run2 = $curplot
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter @vprobec[acmag] = 1
-ac dec 40 1 10g
-set run3 = $curplot
-alter @vprobec[acmag] = 0
-alter @iprobec[acmag] = 1
-ac dec 40 1 10g
-set run4 = $curplot
-alter @iprobec[acmag] = 0
-
-* phi2 state, where the sampling switch opens and only its parasitics stay on the outputs
-alter vsample dc = 0
-alter vsampleb dc = $supply
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = -1
-ac dec 40 1 10g
-set run5 = $curplot
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = -1
-ac dec 40 1 10g
-set run6 = $curplot
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter @vprobec[acmag] = 1
-ac dec 40 1 10g
-set run7 = $curplot
-alter @vprobec[acmag] = 0
-alter @iprobec[acmag] = 1
-ac dec 40 1 10g
-set run8 = $curplot
-
-* Tian's return ratio T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driver) / v(network) and Ti = i(into driver) / i(into network)
-let tv1 = -({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(outp) - {$run1}.v(outn))
-let ix1 = ({$run2}.i(vprobep) - {$run2}.i(vproben)) / 2
-let ti1 = ix1 / (1 - ix1)
-let tdm1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let tvc1 = -{$run3}.v(cmo) / {$run3}.v(cmi)
-let ixc1 = {$run4}.i(vprobec)
-let tic1 = ixc1 / (1 - ixc1)
-let tcm1 = (tvc1 * tic1 - 1) / (tvc1 + tic1 + 2)
-let tv2 = -({$run5}.v(aop) - {$run5}.v(aon)) / ({$run5}.v(outp) - {$run5}.v(outn))
-let ix2 = ({$run6}.i(vprobep) - {$run6}.i(vproben)) / 2
-let ti2 = ix2 / (1 - ix2)
-let tdm2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
-let tvc2 = -{$run7}.v(cmo) / {$run7}.v(cmi)
-let ixc2 = {$run8}.i(vprobec)
-let tic2 = ixc2 / (1 - ixc2)
-let tcm2 = (tvc2 * tic2 - 1) / (tvc2 + tic2 + 2)
-
-* amplifier gain with its load, from the voltage-injection run (VOP rises when VIP < VIN)
-let adm = ({$run1}.v(aop) - {$run1}.v(aon)) / ({$run1}.v(sump) - {$run1}.v(sumn))
-
-* The DM loop gain rises from zero at DC (C_int is the only feedback), so its crossover is the first fall above 1 MHz.
-* The phase is taken from the real and imaginary parts at the crossover and placed in (-360, 0], which avoids the
-* 360 degree slips of an unwrapped phase through the CM loop's sense doublet.
-let dm1_db = db(tdm1)
-let dm2_db = db(tdm2)
-let cm1_db = db(tcm1)
-let cm2_db = db(tcm2)
-let dm1_re = real(tdm1)
-let dm1_im = imag(tdm1)
-let dm2_re = real(tdm2)
-let dm2_im = imag(tdm2)
-let cm1_re = real(tcm1)
-let cm1_im = imag(tcm1)
-let cm2_re = real(tcm2)
-let cm2_im = imag(tcm2)
-let adm_db = db(adm)
-meas ac f_dm1 when dm1_db=0 fall=1 from=1e6 to=2e9
-meas ac re_dm1 find dm1_re at=f_dm1
-meas ac im_dm1 find dm1_im at=f_dm1
-meas ac f_dm2 when dm2_db=0 fall=1 from=1e6 to=2e9
-meas ac re_dm2 find dm2_re at=f_dm2
-meas ac im_dm2 find dm2_im at=f_dm2
-meas ac f_cm1 when cm1_db=0 fall=1 from=1e3 to=2e9
-meas ac re_cm1 find cm1_re at=f_cm1
-meas ac im_cm1 find cm1_im at=f_cm1
-meas ac f_cm2 when cm2_db=0 fall=1 from=1e3 to=2e9
-meas ac re_cm2 find cm2_re at=f_cm2
-meas ac im_cm2 find cm2_im at=f_cm2
-meas ac gain_lf find adm_db at=10
-
-let ph_dm1 = 180 / pi * ph(re_dm1 + j(im_dm1))
-let ph_dm2 = 180 / pi * ph(re_dm2 + j(im_dm2))
-let ph_cm1 = 180 / pi * ph(re_cm1 + j(im_cm1))
-let ph_cm2 = 180 / pi * ph(re_cm2 + j(im_cm2))
-if ph_dm1 > 0
-  let ph_dm1 = ph_dm1 - 360
+if $missing > 0
+  echo "Error: a loop or amplifier crossover was not found"
+else
+  echo "pm_dm_deg = $pm_dm_worst"
+  echo "pm_cm_deg = $pm_cm_worst"
+  echo "ota_gain_db = $gain_worst"
+  echo "ota_ugf_mhz = $ugf_worst"
+  echo "pm_dm_refs_phi1_deg = $pm_dm_refs_phi1"
+  echo "pm_cm_refs_phi1_deg = $pm_cm_refs_phi1"
+  echo "loop_ugf_refs_phi1_mhz = $loop_ugf_refs_phi1"
+  echo "cm_ugf_refs_phi1_mhz = $cm_ugf_refs_phi1"
+  echo "pm_dm_refs_phi2_deg = $pm_dm_refs_phi2"
+  echo "pm_cm_refs_phi2_deg = $pm_cm_refs_phi2"
+  echo "loop_ugf_refs_phi2_mhz = $loop_ugf_refs_phi2"
+  echo "cm_ugf_refs_phi2_mhz = $cm_ugf_refs_phi2"
+  echo "balance_input_refs_mv = $balance_input_refs"
+  echo "ota_offset_refs_mv = $ota_offset_refs"
+  echo "pm_dm_zero_phi1_deg = $pm_dm_zero_phi1"
+  echo "pm_cm_zero_phi1_deg = $pm_cm_zero_phi1"
+  echo "loop_ugf_zero_phi1_mhz = $loop_ugf_zero_phi1"
+  echo "cm_ugf_zero_phi1_mhz = $cm_ugf_zero_phi1"
+  echo "pm_dm_zero_phi2_deg = $pm_dm_zero_phi2"
+  echo "pm_cm_zero_phi2_deg = $pm_cm_zero_phi2"
+  echo "loop_ugf_zero_phi2_mhz = $loop_ugf_zero_phi2"
+  echo "cm_ugf_zero_phi2_mhz = $cm_ugf_zero_phi2"
+  echo "balance_input_zero_mv = $balance_input_zero"
+  echo "ota_offset_zero_mv = $ota_offset_zero"
 end
-if ph_dm2 > 0
-  let ph_dm2 = ph_dm2 - 360
-end
-if ph_cm1 > 0
-  let ph_cm1 = ph_cm1 - 360
-end
-if ph_cm2 > 0
-  let ph_cm2 = ph_cm2 - 360
-end
-let pm_dm1 = 180 + ph_dm1
-let pm_dm2 = 180 + ph_dm2
-let pm_cm1 = 180 + ph_cm1
-let pm_cm2 = 180 + ph_cm2
-let pm_dm = pm_dm1
-if pm_dm2 < pm_dm1
-  let pm_dm = pm_dm2
-end
-let pm_cm = pm_cm1
-if pm_cm2 < pm_cm1
-  let pm_cm = pm_cm2
-end
-let ugf1 = f_dm1 / 1e6
-let ugf2 = f_dm2 / 1e6
-let ugfc1 = f_cm1 / 1e6
-let ugfc2 = f_cm2 / 1e6
-
-echo "pm_dm_deg = $&pm_dm"
-echo "pm_cm_deg = $&pm_cm"
-echo "pm_dm_phi1_deg = $&pm_dm1"
-echo "pm_dm_phi2_deg = $&pm_dm2"
-echo "pm_cm_phi1_deg = $&pm_cm1"
-echo "pm_cm_phi2_deg = $&pm_cm2"
-echo "gain_db = $&gain_lf"
-echo "ugf_mhz = $&ugf1"
-echo "ugf_phi2_mhz = $&ugf2"
-echo "ugf_cm_mhz = $&ugfc1"
-echo "ugf_cm_phi2_mhz = $&ugfc2"
-echo "balance_input_mv = $input_offset"
 .endc
 .end
