@@ -14,13 +14,13 @@ Olesig conversion: whole modulator (olesig with ct_integrator, sc_integrator, co
 * truncation tolerance at 1. Raising it with xtrtol (3 or 7) halved the run time but gave 8 to 28 wrong decisions
 * a run, so it stays at 1.
 .options klu chgtol=5e-14 reltol=2e-3
-.tran 1n 7010n
+.tran 1n 6210n
 
 .control
 set num_threads=1
 run
-let window_start = 5n + 80 * 25n
-let window_stop = 5n + 280 * 25n
+let window_start = 5n + 48 * 25n
+let window_stop = 5n + 248 * 25n
 meas tran idd avg i(vdd) from=$&window_start to=$&window_stop
 meas tran irefp avg i(vrefp) from=$&window_start to=$&window_stop
 meas tran irefn avg i(vrefn) from=$&window_start to=$&window_stop

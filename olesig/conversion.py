@@ -6,10 +6,10 @@ import numpy as np
 
 from olesig import waves
 
-# The sequencer closes the loop at the 64th rising edge after reset, so the first loop bit is read in cycle 65.
+# The sequencer closes the loop at the 32nd rising edge after reset, so the first loop bit is read in cycle 33.
 # The window skips 15 more cycles for the hand-over from the held state.
-LOOP_CLOSED_CYCLE = 64
-WINDOW_START = 80
+LOOP_CLOSED_CYCLE = 32
+WINDOW_START = 48
 WINDOW_BITS = 200
 
 # A decision is wrong where x2 stood clearly on one side 1 ns before the clock rose and the bit that the cycle

@@ -1,6 +1,6 @@
 // Sequencer of the Olesig modulator.
-// After reset, or after any later change of MODE, it holds both integrators at zero for 64 cycles. In run mode it then
-// closes the loop. The RC test precharges y1 to +V_TEST, ramps it back with a forced DAC bit and counts cycles until
+// After reset, or after any later change of MODE, it holds both integrators at zero, for 32 cycles before run mode and
+// 64 before either test. In run mode it then closes the loop. The RC test precharges y1 to +V_TEST, ramps it back with a forced DAC bit and counts cycles until
 // the comparator trips, then repeats with the other polarity and reports the sum. The impulse test forces a single
 // DAC cycle and leaves the loop open. The comparator is read on the falling clock edge, when its SR latch has
 // settled, and used on the next rising edge.
@@ -27,6 +27,8 @@ module olesig_sequencer (
   localparam logic [1:0] MODE_IMPULSE = 2'b10;
 
   localparam int HOLD_CYCLES = 64;
+  // Run mode needs only y1 near zero, and 32 cycles are 3.2 time constants of R_pre C_int at the high-RC corner
+  localparam int RUN_HOLD_CYCLES = 32;
 
   typedef enum logic [2:0] {
     HOLD,
@@ -129,7 +131,7 @@ module olesig_sequencer (
     count_next       = count;
     done_next        = done;
 
-    // The first edge after reset only takes MODE, so every mode leaves the hold at the 64th edge
+    // The first edge after reset only takes MODE, so run mode leaves the hold at the 32nd edge and the tests at the 64th
     if (started && mode != mode_q) begin
       state_next       = HOLD;
       timer_next       = '0;
@@ -142,7 +144,10 @@ module olesig_sequencer (
       case (state)
         HOLD: begin
           timer_next = timer + 6'd1;
-          if (timer == 6'(HOLD_CYCLES - 1)) begin
+          if (mode == MODE_RUN && timer == 6'(RUN_HOLD_CYCLES - 1)) begin
+            ramp_next  = '0;
+            state_next = RUN;
+          end else if (timer == 6'(HOLD_CYCLES - 1)) begin
             ramp_next = '0;
             case (mode)
               MODE_RUN:     state_next = RUN;

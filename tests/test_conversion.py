@@ -70,7 +70,7 @@ def decided_record(flip_cycles=(), small_cycles=(), sign=1.0):
 def test_wrong_decisions_counted():
     assert conversion.figures(decided_record(), 0.0, VDD)["wrong_decisions"] == 0
     assert conversion.figures(decided_record(flip_cycles=(100, 201)), 0.0, VDD)["wrong_decisions"] == 2
-    assert conversion.figures(decided_record(flip_cycles=(70, 281)), 0.0, VDD)["wrong_decisions"] == 0
+    assert conversion.figures(decided_record(flip_cycles=(38, 249)), 0.0, VDD)["wrong_decisions"] == 0
     assert conversion.figures(decided_record(small_cycles=(120, 121)), 0.0, VDD)["wrong_decisions"] == 0
     assert conversion.figures(decided_record(sign=-1.0), 0.0, VDD)["wrong_decisions"] == 200
 
