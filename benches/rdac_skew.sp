@@ -1,6 +1,6 @@
 R-DAC skew bench: forced 1100 and 1010 through the retiming driver and the R-DAC into y1 at full reference
 * Cycle k starts at 5 ns + k * 25 ns. Cycles 0 and 1 hold the reset state (S_pre closed, legs on VTP and VTN),
-* cycles 2 and 3 put a forced 0 on the DAC, 4 to 35 repeat 1100 and 36 to 67 repeat 1010. The SC stage passes
+* cycles 2 and 3 put a forced 0 on the DAC, 4 to 19 repeat 1100 and 20 to 35 repeat 1010. The SC stage passes
 * c1 y1 to the comparator, so the comparator decides on the signal while the mux forces the bit.
 
 * supply, references, common mode and input, each with its source impedance
@@ -42,17 +42,11 @@ rtrim1 high_source trim1 1k
 rtrim0 high_source trim0 1k
 vforce_bit force_bit_source 0 pwl(0 0 105.4n 0 105.55n {vdd} 155.4n {vdd} 155.55n 0 205.4n 0 205.55n {vdd}
 + 255.4n {vdd} 255.55n 0 305.4n 0 305.55n {vdd} 355.4n {vdd} 355.55n 0 405.4n 0 405.55n {vdd}
-+ 455.4n {vdd} 455.55n 0 505.4n 0 505.55n {vdd} 555.4n {vdd} 555.55n 0 605.4n 0 605.55n {vdd}
-+ 655.4n {vdd} 655.55n 0 705.4n 0 705.55n {vdd} 755.4n {vdd} 755.55n 0 805.4n 0 805.55n {vdd}
-+ 855.4n {vdd} 855.55n 0 905.4n 0 905.55n {vdd} 930.4n {vdd} 930.55n 0 955.4n 0 955.55n {vdd}
-+ 980.4n {vdd} 980.55n 0 1005.4n 0 1005.55n {vdd} 1030.4n {vdd} 1030.55n 0 1055.4n 0 1055.55n {vdd}
-+ 1080.4n {vdd} 1080.55n 0 1105.4n 0 1105.55n {vdd} 1130.4n {vdd} 1130.55n 0 1155.4n 0 1155.55n {vdd}
-+ 1180.4n {vdd} 1180.55n 0 1205.4n 0 1205.55n {vdd} 1230.4n {vdd} 1230.55n 0 1255.4n 0 1255.55n {vdd}
-+ 1280.4n {vdd} 1280.55n 0 1305.4n 0 1305.55n {vdd} 1330.4n {vdd} 1330.55n 0 1355.4n 0 1355.55n {vdd}
-+ 1380.4n {vdd} 1380.55n 0 1405.4n 0 1405.55n {vdd} 1430.4n {vdd} 1430.55n 0 1455.4n 0 1455.55n {vdd}
-+ 1480.4n {vdd} 1480.55n 0 1505.4n 0 1505.55n {vdd} 1530.4n {vdd} 1530.55n 0 1555.4n 0 1555.55n {vdd}
-+ 1580.4n {vdd} 1580.55n 0 1605.4n 0 1605.55n {vdd} 1630.4n {vdd} 1630.55n 0 1655.4n 0 1655.55n {vdd}
-+ 1680.4n {vdd} 1680.55n 0)
++ 455.4n {vdd} 455.55n 0 505.4n 0 505.55n {vdd} 530.4n {vdd} 530.55n 0 555.4n 0 555.55n {vdd}
++ 580.4n {vdd} 580.55n 0 605.4n 0 605.55n {vdd} 630.4n {vdd} 630.55n 0 655.4n 0 655.55n {vdd}
++ 680.4n {vdd} 680.55n 0 705.4n 0 705.55n {vdd} 730.4n {vdd} 730.55n 0 755.4n 0 755.55n {vdd}
++ 780.4n {vdd} 780.55n 0 805.4n 0 805.55n {vdd} 830.4n {vdd} 830.55n 0 855.4n 0 855.55n {vdd}
++ 880.4n {vdd} 880.55n 0)
 rforce_bit force_bit_source force_bit 1k
 vrdac_en rdac_en_source 0 pwl(0 0 55.4n 0 55.55n {vdd})
 rrdac_en rdac_en_source rdac_en 1k
@@ -99,7 +93,7 @@ cdout dout 0 50f
 * Steps of at most 50 ps. The step control alone, at 0.05 or 0.01 pC, placed the DAC edge 0.1 to 0.6 ns early
 * and moved it from cycle to cycle, which swamps a skew of tens of picoseconds.
 .options chgtol=5e-14
-.tran 1n 1694n 0 50p
+.tran 1n 894n 0 50p
 
 .control
 set num_threads=1
@@ -111,6 +105,6 @@ let leg = v(xct.legp) - v(xct.legn)
 set wr_singlescale
 set wr_vecnames
 wrdata rdac_skew.txt clk bit y1 leg
-echo "cycles = 68"
+echo "cycles = 36"
 .endc
 .end

@@ -1,7 +1,7 @@
 """Figures of the rdac_skew bench: the R-DAC's skew between its two directions, as charge, and its edge wander.
 
-Both patterns hold as many ones as zeros, so y1 comes back to the same value over each 32-cycle window unless a
-0-to-1 change of the bit moves a different charge from a 1-to-0 change. 1010 has eight more pairs of changes than
+Both patterns hold as many ones as zeros, so y1 comes back to the same value over each 16-cycle window unless a
+0-to-1 change of the bit moves a different charge from a 1-to-0 change. 1010 has four more pairs of changes than
 1100, and the difference of the two windows, divided by the DAC's own slope of y1, gives the skew in seconds.
 """
 
@@ -17,7 +17,7 @@ COLUMNS = ("clk", "bit", "y1", "leg")
 # Cycle plan of the deck
 RESET_CYCLES = 2
 ZERO_CYCLES = 2
-PATTERN_CYCLES = 32
+PATTERN_CYCLES = 16
 PATTERNS = ((1, 1, 0, 0), (1, 0))
 FIRST_PATTERN = RESET_CYCLES + ZERO_CYCLES
 

@@ -45,11 +45,11 @@ def skew_record(up_delay=4.5e-9, down_delay=4.5e-9, slope_one=5.3e6, slope_zero=
 
 def test_plan_of_the_deck():
     bits = skew.forced_bits()
-    assert skew.CYCLES == 68
+    assert skew.CYCLES == 36
     assert list(bits[:6]) == [0, 0, 0, 0, 1, 1]
-    assert list(bits[36:40]) == [1, 0, 1, 0]
-    assert skew.changes(bits[3:36]) == 8
-    assert skew.changes(bits[35:68]) == 16
+    assert list(bits[20:24]) == [1, 0, 1, 0]
+    assert skew.changes(bits[3:20]) == 4
+    assert skew.changes(bits[19:36]) == 8
 
 
 @pytest.mark.parametrize("up, down", [(4.54e-9, 4.50e-9), (4.50e-9, 4.54e-9), (5.2e-9, 4.7e-9)])
@@ -79,33 +79,33 @@ def test_slope_scales_out():
 
 
 def test_wander_is_the_rms_spread_of_the_edges():
-    # 32 of the 48 edges (those of 1010) move by 10 ps, half early and half late
+    # 16 of the 24 edges (those of 1010) move by 10 ps, half early and half late
     def jitter(cycle):
-        if cycle < 36:
+        if cycle < 20:
             return 0.0
-        return 10e-12 if cycle < 52 else -10e-12
+        return 10e-12 if cycle < 28 else -10e-12
     result = skew.figures(skew_record(jitter=jitter), VDD)
-    assert result["wander_ps"] == pytest.approx(10.0 * np.sqrt(32 / 48), abs=0.3)
+    assert result["wander_ps"] == pytest.approx(10.0 * np.sqrt(16 / 24), abs=0.3)
     assert abs(result["skew_ps"]) < 0.5
 
 
 def test_wrong_bit_fails():
     record = skew_record()
-    record["bit"][record["time"] > rise_time(50)] = 0.0
+    record["bit"][record["time"] > rise_time(28)] = 0.0
     with pytest.raises(waves.WaveError, match="forced pattern"):
         skew.figures(record, VDD)
 
 
 def test_short_record_fails():
     record = skew_record()
-    keep = record["time"] < rise_time(60)
+    keep = record["time"] < rise_time(30)
     with pytest.raises(waves.WaveError, match="clock cycles"):
         skew.figures({name: value[keep] for name, value in record.items()}, VDD)
 
 
 def test_missing_leg_edge_fails():
     record = skew_record()
-    late = record["time"] > rise_time(40)
+    late = record["time"] > rise_time(24)
     record["leg"][late] = 1.0
     with pytest.raises(waves.WaveError, match="legs"):
         skew.figures(record, VDD)
