@@ -88,8 +88,8 @@ timing: setup all
 
 # Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_high ff_hot_rc_low
-CROSSED_BENCHES := ct_ac sc_ac comparator clock_gen
-crossed: setup all
+CROSSED_BENCHES := ct_ac sc_ac comparator clock_gen rdac_skew
+crossed: all
 	@mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim records/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
