@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed clean
+.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs clean
 
 all: netlists cosim loop layout
 
@@ -89,14 +89,18 @@ timing: setup all
 # Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_high ff_hot_rc_low
 CROSSED_BENCHES := ct_ac sc_ac comparator clock_gen rdac_skew
+CROSSED_SUMMARY ?= build/crossed/summary.txt
 crossed: all
+	$(MAKE) crossed-runs
+
+crossed-runs:
 	@mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim records/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
 	    || echo "$$bench $$corner: failed, see build/crossed/$$bench.$$corner.log"; \
 	  cp build/signoff/crossed.sim.$$bench/spec/$$bench/*/run.log build/crossed/$$bench.$$corner.run.log; \
 	  echo "$$bench $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$$bench.$$corner.run.log | tr -d ' ' | tr '\n' ' '); \
-	done; done | tee build/crossed/summary.txt
+	done; done | tee $(CROSSED_SUMMARY)
 
 clean:
 	rm -rf build
