@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
 below comes with a concrete failing case, worked from the DT prototype's difference equations, the kit's model
-files or the plan's budgets. A second review of the plan added cases S1 to S4. The last column names the test or
+files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
+waveforms, added R16 to R24. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -109,3 +110,48 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - serious
      - In pass-through Cf2 is shorted only while PHI1 and CLKR are both high, after the decision.
      - The testmode bench.
+   * - R16. At ss_cold the retiming flop's output rose 5.37 to 5.55 ns and fell 4.76 to 4.81 ns after CLK, so a
+       0-to-1 change of the NRZ feedback carried a different charge from a 1-to-0 change. The DT prototype with that
+       skew gives 39 dB peak SQNR (50 dB at the tt skew).
+     - serious
+     - A dual-rail driver in the comparator cell: every change of the bit is a rising edge on one rail, released by
+       CLKR, into a symmetric latch that switches both legs alike. DACON and PRER take the same driver.
+     - The rdac_skew bench and its rows (skew within 40 ps) at every corner and under mismatch.
+   * - R17. ct_ac simulated a copy of the integrator network, so it could never measure the drawn core.
+     - serious
+     - The OTA outputs and the CMFB loop are pins of ct_integrator (OTA_OUTP, OTA_OUTN, CM_OUT against OUTP, OUTN,
+       CM_IN), joined at the top level. ct_ac instantiates the cell and breaks both loops there.
+     - ct_ac, on the extracted core once the layout key is set, and the drawn core's own configuration.
+   * - R18. The RC-test count ran +2 above its prediction at tt and ff_hot, because each ramp started about 0.7 of a
+       cycle late.
+     - serious
+     - A 14 fF MIM from each leg node to its virtual ground feeds in, at the edge, the charge that the R_dac line's
+       83 fF would otherwise deliver RC/6 late.
+     - testmode at every corner and under mismatch.
+   * - R19. Conversion at ss_cold gave +2 % of full scale at -0.5 and 0, at its limit.
+     - minor
+     - The loop script prints the DT loop's own figure for the bench's window, RC and trim, so that each transistor
+       figure has a reference, and R16's fix removes the skew that the error pointed to.
+     - The conversion rows, and ``tests/test_loop.py`` for the DT figure.
+   * - R20. The sign-off held 10.4 hours of single-thread runs.
+     - serious
+     - ngspice's counters per bench, device bypass and tolerances only where an integrity figure shows nothing lost,
+       and fewer cycles where a bench needs fewer.
+     - The sum of run times that CI prints, and the pending row ci_time until the budget is met.
+   * - R21. A model without the DAC's timing would pass a circuit that fails.
+     - serious
+     - The model takes the loop delay, the skew and its wander from block simulations.
+     - The model bench, not built yet.
+   * - R22. The model fault would rerun three whole-modulator runs.
+     - serious
+     - The agreement figure has a bench of its own (agreement.density_error_pct_fs).
+     - The specification's limits, and the fault aimed at the model bench, not built yet.
+   * - R23. A symmetric driver reads near zero skew on the nominal netlist and hides its rail mismatch from every row.
+     - serious
+     - The skew is measured as charge on y1 with the patterns 1100 and 1010, with mismatch samples at every corner.
+     - rdac_skew.
+   * - R24. The test modes' DACON and PRER stayed single-rail, so S_pre opened about 0.7 ns before the legs left VTP
+       and VTN at ss_cold.
+     - serious
+     - DACON and PRER take the bit's dual-rail driver, and the impulse bench measures its pulse edges on the DAC.
+     - impulse and testmode.

@@ -27,7 +27,7 @@ Impulse one cycle late
    reset now only takes MODE, and every mode leaves the hold at the 64th edge.
 
 CT OTA headroom at ss_cold
-   With standard-Vt PMOS devices (|Vt| 1.0 to 1.17 V cold) the input pair kept about 0.27 V of headroom at 1.62 V.
+   With standard-Vt PMOS devices (threshold 1.0 to 1.17 V in magnitude, cold) the input pair kept about 0.27 V of headroom at 1.62 V.
    The second stage became NMOS common source, and LVT or standard devices are used where headroom decides.
 
 CT OTA gain of 55 dB
@@ -103,3 +103,73 @@ Sign-off run over two hours
    ss_cold. The conversion run prints its count of wrong decisions, and it was 0 in all twelve conversion runs of
    the sign-off, which now takes 5266 s. The impulse bench keeps the default tolerance, because 0.1 pC moved its
    error from 1.2 to 1.9 % of V_RT.
+
+RC-test ramps 0.7 cycle late
+   The summed count ran two codes above its prediction at tt and ff_hot. Each R_dac line carries 83 fF to the
+   substrate (measured in ngspice, twice the first estimate), and at the start of a ramp its leg steps by 0.31 V
+   while the line still carries the precharge current. The charge C V / 6 then reaches the virtual ground late, and
+   y1 started 8.9 to 15.9 ns after the enable edge (ct_integrator alone, at the three corners). A 14 fF MIM from each
+   leg node to its virtual ground feeds that charge in at the edge, and the ramp now starts 2.4 to 2.6 ns after it,
+   the OTA's own lag. The count error was 0 at tt and ff_hot on the schematic afterwards.
+
+R-DAC edges that differ by direction
+   The single-rail retiming flop rose 0.7 ns later than it fell at ss_cold. BIT, DACON and PRER now each come from
+   a dual-rail driver. On the rising CLKR a NAND rail pulls exactly one of set and reset low, which flips a NAND
+   latch, and BIT and BITB leave it through twin buffers. The masters open only after the rails are released, so a
+   bit that changes while CLKR is high cannot reach the latch. The skew bench reads -1.5, -1.7 and -4.2 ps at tt,
+   ss_cold and ff_hot on the schematic.
+
+Skew bench started from the wrong latch state
+   The first skew run began with DACON at 1 and PRER at 0, because the driver's latches hold no state before the
+   first clock, so y1 started near 1 V and the skew read -46 ps. The deck now starts the latches in the sequencer's
+   reset state.
+
+DAC edge moved by the time step
+   At a 0.05 pC charge tolerance the skew bench placed the DAC edge at 3.12 ns instead of 3.77 ns and moved it by
+   about 0.3 ns from cycle to cycle, which read as -153 ps of skew and 85 ps of wander. The default 0.01 pC was not
+   right either (3.26 to 3.84 ns). The skew deck limits its steps to 50 ps, which holds the edge within about 2 ps.
+   The whole-modulator decks keep 0.05 pC for their run time, so their DAC edge times carry an error of this size.
+   Their bit densities are not sensitive to it, and their edge figures are quoted as read.
+
+Truncation tolerance held at 1
+   ngspice reduces trtol to 1 for the whole circuit when XSPICE devices are present, which roughly triples the
+   whole-modulator run time. Raising it again with the control variable xtrtol (3 or 7) halved the conversion run,
+   but gave 8 to 28 wrong decisions a run, so it stays at 1.
+
+Device bypass and the RC test
+   Device bypass with a relative tolerance of 2e-3 cut the RC-test run by a quarter, and the conversion figures stayed
+   clean, but the ramp's zero crossing moved by 0.8 cycle and the count error went from +2 to +4. A check that only
+   counts decisions can miss an integration error, so the RC test now prints ramp_error_cycles, its ramp's zero
+   crossing against R_pre,path C_int. The conversion deck uses the relative tolerance without bypass.
+
+make timing without its sequencer
+   The timing runner left $ROOT unexpanded in the bench file that it includes, so d_cosim did not load and ngspice
+   ran the modulator without its sequencer and without an error. It now inlines the bench file.
+
+Offset bench step
+   A 0.1 ns time step on the comparator's first decision moved its offset by 0.6 mV. The offset bench uses 50 ps.
+
+Stability and the control lines' drive
+   With DACON sharing one 1 kOhm driver node with PRER and the other low control pins, the CT common-mode margin at
+   ss_cold fell to 55.4 deg, against 60.7 deg with a driver for each pin. The drive impedance of the CT cell's control
+   lines is part of its stability, and ct_ac drives each pin on its own, as the top level does.
+
+Layout: coupled signal columns
+   The first routing of the core put every vertical column at the right edge in the order of the net names, so each
+   P and N pair ran side by side. The OTA's first-stage drains carried 410 fF each, 100 fF of it to each other, and
+   the virtual grounds 490 fF. The columns now stand near their own stubs, signal nets keep 2 um from their
+   neighbours and the OTA sits beside the capacitors, which leaves 133 fF and 235 fF.
+
+Layout: C_g under its own wiring
+   C_g (10.7 fF) first carried 6.2 fF of wiring across its plates, from long parallel columns. Moving the small
+   capacitors beside the C_int ring, above their switches, leaves 2.1 fF, of which 0.6 fF is the MIM's own edge.
+   Those 2.1 fF still raise g by about a fifth on the extracted core.
+
+Layout: interleaved output stage
+   Interleaving the OTA's output devices in ABBA order tripled the coupling between OTA_OUTP and OTA_OUTN, so the
+   output stage is drawn side by side.
+
+Layout: impulse error of 43 % on an intermediate drawing
+   One intermediate layout gave an impulse error of 43 % of V_RT at tt, with x2 flat after the pulse. The next
+   layout, and the present one, give 2.67 % on the same bench. The cause was not isolated, so a start-up sensitivity
+   of the extracted core is not ruled out.
