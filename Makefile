@@ -98,7 +98,8 @@ crossed-runs:
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	  signoff sim records/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
 	    || echo "$$bench $$corner: failed, see build/crossed/$$bench.$$corner.log"; \
-	  cp build/signoff/crossed.sim.$$bench/spec/$$bench/*/run.log build/crossed/$$bench.$$corner.run.log; \
+	  cat build/signoff/crossed.sim.$$bench/spec/$$bench/*/run.log build/signoff/crossed.sim.$$bench/spec/$$bench/*/post.log \
+	    > build/crossed/$$bench.$$corner.run.log 2>/dev/null; \
 	  echo "$$bench $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$$bench.$$corner.run.log | tr -d ' ' | tr '\n' ' '); \
 	done; done | tee $(CROSSED_SUMMARY)
 
