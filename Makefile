@@ -67,15 +67,20 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs: everything from source, the tests, and the whole sign-off
-# Every configuration is run, and a failure of one does not stop the next
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
 check: setup all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# Both configurations, the drawn core's on three cores beside the modulator's, and a failure of one does not stop
+# the other. The core's run is short, and its log is printed once the modulator's run ends.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	status=0; \
+	signoff run -j 3 signoff/ct_integrator.toml > build/signoff.ct_integrator.log 2>&1 & core=$$!; \
+	signoff run signoff/olesig.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff.ct_integrator.log; \
+	exit $$status
 
 # Main job: the whole modulator at the typical corner, its bit densities and a plot under build/main
 main: setup all

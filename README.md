@@ -8,6 +8,8 @@ The first integrator is active-RC, so the input is a resistor and the sampling h
 errors are shaped. The second integrator is switched-capacitor, so its gain is a capacitor ratio. The loop comes
 from a DT prototype (CIFB with a resonator, a1 = 2/15, c1 = 0.45, a2 = 0.15, g = 0.0071) whose first integrator is
 converted by the step-invariant transform under NRZ feedback, with the 3 ns retiming delay of the DAC included.
+The bit reaches both DACs through a dual-rail driver, so a 0-to-1 and a 1-to-0 change take the same path and
+deliver the same charge. The CT integrator is the drawn core, and every bench simulates its extracted layout.
 
 ```
             R_in + dummy switch        y1            Cs (samples y1 at CLK fall)      x2
@@ -15,9 +17,9 @@ converted by the step-invariant transform under NRZ feedback, with the 3 ns reti
                         |  C_int         |               ^ C-DAC a2' (3-bit trim)   |  (fires at CLK rise)   |
                         +--||------------+               |                          |                        |
                         +--||-- C_g (resonator, charge from x2 once a cycle) <------+                        |
-                        +---/\/\--- R-DAC, NRZ <--------------------+--- retiming flop (CLKR = CLK + 3 ns) <-- mux <--+
+                        +---/\/\--- R-DAC, NRZ <--------------------+--- dual-rail driver (CLKR = CLK + 3 ns) <-- mux <--+
                                                                                     ^ forced bit, test states (sequencer)
-DOUT = retiming flop output
+DOUT = driver output
 ```
 
 ## Results
@@ -69,47 +71,57 @@ still has rows on the pending list, `signoff/pending`, which CI prints.
 
 ## Running it
 
-`make main` and `make check` each do all the set-up on a fresh machine with the PDK and the EDA tools installed,
-and `make timing` measures the CPU time of the whole modulator:
+`make main` and `make check` each do all the set-up on a fresh machine with the PDK and the EDA tools installed:
 
 | Command | What it does |
 |---|---|
-| `make main` | Builds the netlists and the sequencer library, runs the whole modulator at tt for -0.5, 0 and +0.5 of full scale, and writes the mean bit densities and a plot to `build/main` |
+| `make main` | Builds the netlists, the layout and the sequencer library, runs the whole modulator at tt for -0.5, 0 and +0.5 of full scale, and writes the mean bit densities and a plot to `build/main` |
+| `make check` | Builds everything from source, runs the tests and then `signoff run` whole on each configuration in `signoff/`. CI runs this through `.ci/run`, which also prints the sum of the sign-off's run times |
+| `make layout` | Draws `build/layout/ct_integrator.gds` with Magic in about 4 s (also part of `make all`); `make layout-picture` renews `doc/ct_integrator_layout.png` |
 | `make timing` | Runs the conversion deck cut to 100 clock cycles at tt and prints its CPU seconds a cycle |
-| `make check` | Builds everything from source, runs the tests and then `signoff run signoff/olesig.toml` whole. CI runs this through `.ci/run` |
+| `make crossed` | Runs each block's shortest bench once at the crossed corners of `records/crossed.toml` (outside CI), with the logs in `build/crossed` |
 
-All three start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The tools themselves are
-ngspice 45 (with its Verilator shim for d_cosim), xschem, Verilator, Icarus Verilog, Yosys and `signoff`, with the
-SKY130 PDK under `$PDK_ROOT`.
+`make main` and `make check` start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The
+tools themselves are ngspice 45 (with its Verilator shim for d_cosim), xschem, Magic, Netgen, KLayout, Verilator,
+Icarus Verilog, Yosys and `signoff`, with the SKY130 PDK under `$PDK_ROOT`.
+
+## The drawn core
+
+The CT integrator (OTA, resistors, capacitors and DAC switches) is drawn by `layout/ct_integrator.tcl`, a Magic
+script that places the kit's devices and routes them on metal2 stubs, metal3 tracks and metal4 columns. The input
+pair is a common-centroid quad with dummies at both ends of its two rows, the first-stage pairs are interleaved
+ABBA, the 12.5 kOhm units of R_in, R_dac and R_pre are interleaved unit by unit with a dummy at each end, and C_int
+is 2 + 2 MIM units in ABBA order inside a ring of tied dummies. The dummy input switches sit beside the leg switches
+that they match. The OTA outputs, the network side of the outputs and the CMFB loop are separate labelled pins that
+the top level joins, so that ct_ac breaks the loops of the drawn cell itself.
+
+![CT integrator layout](doc/ct_integrator_layout.png)
+
+The cell is 226.8 um by 469.5 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 192
+devices and 30 ports (`signoff run signoff/ct_integrator.toml`). Extraction is capacitance only. The extracted
+wiring adds about 230 fF to each virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF
+across each 10.7 fF C_g.
 
 ## Benches
 
 Each bench is an ngspice deck (or, for testmode, a script that writes its decks) with the sequencer acting through
-d_cosim wherever the whole modulator runs. Every run takes one thread. The times below are the wall time of one run
-in the CI run on commit fde141b, on the 8-core design machine with seven other runs beside it, which is how
-`signoff run` loads the machine, so a run alone is faster.
+d_cosim wherever the whole modulator runs. Every run takes one thread, and every bench simulates the extracted CT
+integrator with the schematics of the other cells.
 
-| Bench | What it simulates | Rows | Clock cycles | Time of one run |
-|---|---|---|---|---|
-| ct_ac | CT integrator, AC with the DM and CM loops broken, in both clock phases, with RC, DAC and Cs load | ct_pm_dm, ct_pm_cm | | 8 to 11 s |
-| sc_ac | SC integrator in the integrating phase | sc_pm | | 2 s |
-| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine | 2 x 28 | 499 s |
-| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | none (block figures) | 11 | not run by `signoff run` (108 s in an earlier run) |
-| clock_gen | Phases, non-overlap, early lead and t_d | none (block figures) | 8 | not run by `signoff run` (86 s in an earlier run) |
-| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 762 s |
-| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 280 | 1776 to 2035 s |
-| startup | Whole modulator from a 1 us supply ramp | startup | 240 | 1165 to 1239 s |
-| testmode | R_pre,path and C_int of the CT integrator, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 1514 to 1769 s |
-
-`make timing` runs the conversion deck cut to 100 clock cycles at tt, alone, and prints the CPU time. It gave
-3.86 CPU seconds a cycle (386 s for 100 cycles, operating point and model loading included), run alone after
-the CI run below. An earlier 100-cycle run at the default charge tolerance, with other runs on the machine, took
-7.2 CPU seconds a cycle. A whole `signoff run` holds about 10.5 hours of single-thread runs (twelve conversion
-runs, six testmode runs, three startup runs and the rest), and `.ci/run` on commit fde141b took 5266 s on 8
-cores. That is within the two hours that a CI run may take, and still over the 30 minutes that CI aims at,
-because of the whole-modulator benches. On a 2-core machine the same run would take roughly four times as long,
-which is an estimate from these run times and was not measured. The long records (spectra and sweeps) belong to
-the model and are not in CI.
+| Bench | What it simulates | Rows | Clock cycles |
+|---|---|---|---|
+| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | |
+| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | |
+| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain | |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 |
+| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 |
+| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | |
+| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay | 8 |
+| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 |
+| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 |
+| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 |
+| startup | Whole modulator from a 1 us supply ramp | startup | 76 |
+| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 |
 
 ## Layout of the repository
 
@@ -120,6 +132,8 @@ the model and are not in CI.
 | `rtl/` | The sequencer (SystemVerilog) and its d_cosim wrapper |
 | `olesig/` | Loop design script and the benches' measurements (Python) |
 | `benches/` | ngspice decks |
-| `signoff/` | The sign-off configuration, the specification's limits and the pending list |
-| `tests/` | Tests of the scripts, with their inputs in `tests/cases` |
+| `layout/` | The Magic script of the drawn core and its picture script |
+| `signoff/` | The sign-off configurations (the modulator and the drawn core), the specification's limits and the pending list |
+| `records/` | The configuration of the crossed corners, run outside CI by `make crossed` |
+| `tests/` | Tests of the scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `doc/` | Design review and design failures |
