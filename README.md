@@ -62,6 +62,30 @@ ff_hot. Each R-DAC leg charges about 42 fF of poly line capacitance when it swit
 at mid-rail, so every ramp starts about 0.7 of a cycle late. A current-steering R-DAC leg or wider leg switches
 would remove most of that.
 
+## Crossed corners
+
+Each block's shortest bench was run once outside CI (`make crossed`, on the circuits of commit f140101) at the crossings that the
+specification's ranges allow, on the extracted CT integrator and the schematics of the other cells. The locked
+corners stay as they are, and what missed is on the pending list.
+
+| Corner | ct_ac PM DM / CM (deg) | CT OTA gain (dB) / UGF (MHz) | sc_ac gain (dB) / PM (deg) | Comparator decision at 1 mV (ns) | Non-overlap (ns) / phi2 (ns) / t_d (ns) | rdac_skew (ps) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 70.0 / 58.1 | 73.9 / 80 | 68.2 / 86.3 | 0.93 | 0.66 / 11.71 / 4.87 | 99.6 |
+| ff, 1.98 V, -40 C | 73.4 / 61.4 | 77.0 / 116 | 77.1 / 74.2 | 0.48 | 0.36 / 12.05 / 1.86 | not run |
+| sf, 1.8 V, -40 C | 73.5 / 62.3 | 76.7 / 116 | 75.9 / 75.7 | 0.68 | 0.51 / 11.85 / 2.65 | not run |
+| sf, 1.8 V, 125 C | 69.9 / 59.6 | 72.9 / 82 | 70.4 / 80.1 | 0.65 | 0.48 / 11.92 / 3.50 | not run |
+| fs, 1.8 V, -40 C | 72.8 / 59.4 | 77.1 / 113 | 77.5 / 77.5 | 0.67 | 0.47 / 11.94 / 2.60 | not run |
+| fs, 1.8 V, 125 C | 69.7 / 56.9 | 74.6 / 81 | 71.4 / 80.8 | 0.69 | 0.49 / 11.93 / 3.42 | not run |
+| ss, 1.62 V, -40 C, high R and C | 79.3 / 64.3 | 76.9 / 108 | 74.3 / 84.8 | 1.01 | 0.71 / 11.61 / 3.88 | not run |
+| ff, 1.98 V, 125 C, low R and C | 66.6 / 54.4 | 73.5 / 90 | 72.0 / 77.0 | 0.51 | 0.38 / 12.06 / 2.56 | not run |
+
+Four blocks miss a target there. The CT common-mode phase margin falls to 54.4 deg at ff, 1.98 V, 125 C with low
+R and C, under the specification's 55 deg. The clock generator's retiming delay falls to 1.86 ns at ff, 1.98 V, -40 C,
+under its 2 to 5 ns target, although the comparator decides in 0.48 ns there and the retiming still follows it. The SC OTA's gain is 68.2 dB at ss, 1.62 V, 125 C,
+under its 70 dB target. The R-DAC skew read as charge is 100 ps at ss, 1.62 V, 125 C, which is the hot trend of
+the locked corners (see Results). The CT OTA's unity-gain frequency stays under its 100 MHz target at every hot
+crossing, as it does at ff_hot. The skew bench ran at ss_hot only, because its eight runs cost about 80 minutes.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It judges
