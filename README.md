@@ -24,43 +24,28 @@ DOUT = driver output
 
 ## Results
 
-Every figure below comes from the schematic netlists (kit transistors, resistors and capacitors with junction areas
-and estimated wire loads, the sequencer in d_cosim), in the whole `signoff run` of `.ci/run` on commit fde141b in
-a fresh clone. Nothing here comes from a model or an extracted layout yet.
+Every figure below comes from the whole `signoff run` of `.ci/run` on commit f140101 in a fresh clone. The CT
+integrator is its extracted layout (Magic, capacitance only) in every bench, and the other cells are schematics
+with estimated wire loads (kit transistors, resistors and capacitors with junction areas, the sequencer in
+d_cosim). Nothing here comes from a model. The margin is the distance from the worst figure to its limit.
 
-| Row | Limit | tt | ss_cold | ff_hot | Under mismatch |
-|---|---|---|---|---|---|
-| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | +1, +1, -1 | +2, +2, 0 | +1, +1, 0 | |
-| conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 | | | | 0, 0, +1 (3 samples at tt) |
-| power (mW) | at most 7 | 2.23 to 2.24 | | | |
-| impulse (% of V_RT) | at most 5 | 1.20 | | | |
-| startup (us) | at most 5 | 1.25 | 1.30 | 1.10 | |
-| ct_pm_dm (deg) | at least 55 | 76.6 | 77.9 | 78.4 | |
-| ct_pm_cm (deg) | at least 55 | 64.6 | 62.8 | 67.4 | |
-| sc_pm (deg) | at least 55 | 78.3 | 81.3 | 80.3 | |
-| sc_settle (ns, to 1 %) | at most 11 | | 3.79 | | |
-| sc_settle_fine (ns, to 0.1 %, stretch) | at most 11 | | 7.41 | | |
-| testmode (codes) | -2 to 2 | +2 | 0 | +2 | +2, +1, +2 (3 samples at tt) |
+| Row | Limit | tt | ss_cold | ff_hot | Under mismatch (tt) | Margin |
+|---|---|---|---|---|---|---|
+RESULT_ROWS
 
-The conversion figure is the mean of 200 output bits (cycles 80 to 279, 16 cycles after the loop closes) minus
-the input, so one bit is 1 % of full scale. At tt the modulator gave 51, 101 and 149 ones for -0.5, 0 and +0.5 of
-full scale, with |y1| at most 0.31 V and |x2| at most 0.21 V. The R-DAC edge came 3.61 to 3.79 ns after the
-clock in closed loop (3.07 to 3.15 ns at ff_hot, 4.75 to 5.56 ns at ss_cold). Each conversion run also counts the
-cycles whose bit disagrees with the sign of x2 at the decision, where x2 is more than 10 mV from zero. The count
-was 0 in every run. The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the
-prototype's full scale in that test. The sc_settle figures are the slower of the low and high MIM densities at
-ss, 1.62 V, -40 C.
+The conversion figure is the mean of 200 output bits (cycles 48 to 247, 16 cycles after the loop closes at the 32nd
+clock edge) minus the input, so one bit is 1 % of full scale. Every figure lies within 1 % of full scale of the DT
+loop's own figure for the same window, RC and trim code (`python3 -m olesig.loop`), which the row below the
+conversion gives. At ss_cold the first circuit gave +2 % at -0.5 and 0 with its single-rail retiming flop, and the
+dual-rail driver brings that to +1 and 0. No conversion run had a wrong decision (a bit against the sign of x2,
+where x2 is more than 10 mV from zero). |y1| stays under 0.44 V and |x2| under 0.34 V at ss_cold. The R-DAC edge
+came 3.50 to 3.69 ns after the clock in closed loop at tt, 4.64 to 4.92 ns at ss_cold and 2.94 to 3.09 ns at ff_hot.
 
-The whole-modulator runs use KLU and a charge tolerance of 0.05 pC in place of ngspice's 0.01 pC, because the
-whole sign-off ran past two hours at the default. The impulse bench keeps the default. The design failures
-document (section "Sign-off run over two hours") gives the runs behind that choice.
+The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the prototype's full scale in
+that test. On the legs the forced pulse rose 4.10 ns and fell 4.24 ns after the clock, so it is 140 ps longer than
+a period. The sc_settle figures are the slower of the low and high MIM densities at ss, 1.62 V, -40 C.
 
-Two figures sit at the edge of their limits and are the first things to improve. At ss_cold the conversion gave
-52 and 102 ones at -0.5 and 0 (+2 % FS). There the retiming delay grows to 4.8 to 5.6 ns and |y1| reaches 0.42 V,
-so the loop runs further from its design point. The RC-test count runs two codes above its prediction at tt and
-ff_hot. Each R-DAC leg charges about 42 fF of poly line capacitance when it switches, and its transmission gate is
-at mid-rail, so every ramp starts about 0.7 of a cycle late. A current-steering R-DAC leg or wider leg switches
-would remove most of that.
+RESULT_NOTES
 
 ## Crossed corners
 
