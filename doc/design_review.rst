@@ -116,7 +116,7 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - serious
      - A dual-rail driver in the comparator cell: every change of the bit is a rising edge on one rail, released by
        CLKR, into a symmetric latch that switches both legs alike. DACON and PRER take the same driver.
-     - The rdac_skew bench and its rows (skew within 40 ps) at every corner, and under mismatch at tt.
+     - The rdac_skew bench and its rows (skew within 40 ps), with mismatch samples at every corner.
    * - R17. ct_ac simulated a copy of the integrator network, so it could never measure the drawn core.
      - serious
      - The OTA outputs and the CMFB loop are pins of ct_integrator (OTA_OUTP, OTA_OUTN, CM_OUT against OUTP, OUTN,
@@ -149,7 +149,7 @@ run that covers the fix, and "not built yet" means that the covering part is on 
    * - R23. A symmetric driver reads near zero skew on the nominal netlist and hides its rail mismatch from every row.
      - serious
      - The skew is measured as charge on y1 with the patterns 1100 and 1010, with mismatch samples.
-     - rdac_skew (samples at tt in CI, at ss_cold and ff_hot outside it).
+     - rdac_skew.
    * - R24. The test modes' DACON and PRER stayed single-rail, so S_pre opened about 0.7 ns before the legs left VTP
        and VTN at ss_cold.
      - serious

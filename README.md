@@ -45,7 +45,15 @@ The impulse error is referred to the reduced reference (V_RT = 117 mV), which is
 that test. On the legs the forced pulse rose 4.10 ns and fell 4.24 ns after the clock, so it is 140 ps longer than
 a period. The sc_settle figures are the slower of the low and high MIM densities at ss, 1.62 V, -40 C.
 
-RESULT_NOTES
+Four figures miss on the extracted core and stand on the pending list with their figures. The RC test's summed
+count runs +2 at tt and ss_cold and +3 at ff_hot above its prediction, where the schematic gave 0 at tt and ff_hot
+after the leg compensation, because each ramp crosses zero 1.07 to 1.24 cycles later than R_pre,path C_int
+predicts on the drawn core. That row was met before the core was drawn, so it is a regression. The R-DAC skew read
+as charge is 27 to 34 ps at tt, 12 to 20 ps at ss_cold and 51 to 59 ps at ff_hot under mismatch, while the DAC edges
+on the legs match within 6 ps and the schematic read under 5 ps. The drawn legs therefore add a charge at every
+change of the bit, and it grows with temperature. The CT OTA's unity-gain frequency is 98 MHz at tt and 77 MHz at
+ff_hot, under its 100 MHz block target, while the loop's phase margins hold. The CT common-mode phase margin is met
+with 1.2 deg to spare at ss_cold, and it misses (54.4 deg) at one crossed corner.
 
 ## Crossed corners
 
@@ -117,20 +125,22 @@ Each bench is an ngspice deck (or, for testmode, a script that writes its decks)
 d_cosim wherever the whole modulator runs. Every run takes one thread, and every bench simulates the extracted CT
 integrator with the schematics of the other cells.
 
-| Bench | What it simulates | Rows | Clock cycles |
-|---|---|---|---|
-| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | |
-| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | |
-| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain | |
-| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 |
-| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 |
-| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | |
-| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay | 8 |
-| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 |
-| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 |
-| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 |
-| startup | Whole modulator from a 1 us supply ramp | startup | 76 |
-| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 |
+| Bench | What it simulates | Rows | Clock cycles | Time of one run in CI |
+|---|---|---|---|---|
+| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 240 to 350 s |
+| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | about 10 s |
+| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain | | 1 to 2 s |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 322 s |
+| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 125 to 145 s |
+| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | about 10 s |
+| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay | 8 | 84 to 87 s |
+| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | about 700 s |
+| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 876 s |
+| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 1385 to 1617 s |
+| startup | Whole modulator from a 1 us supply ramp | startup | 76 | 480 to 524 s |
+| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | TIME_testmode |
+
+CPU_PARAGRAPH
 
 ## Layout of the repository
 
