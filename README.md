@@ -27,11 +27,37 @@ DOUT = driver output
 Every figure below comes from the whole `signoff run` of `.ci/run` on commit f140101 in a fresh clone. The CT
 integrator is its extracted layout (Magic, capacitance only) in every bench, and the other cells are schematics
 with estimated wire loads (kit transistors, resistors and capacitors with junction areas, the sequencer in
-d_cosim). Nothing here comes from a model. The margin is the distance from the worst figure to its limit.
+d_cosim). Nothing here comes from a model. The skew samples at ss_cold and ff_hot come from `signoff sim` runs of
+the same circuits, because that CI run sampled the skew at tt only. The margin is the distance from the worst figure
+to its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Under mismatch (tt) | Margin |
 |---|---|---|---|---|---|---|
-RESULT_ROWS
+| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | +1, 0, -1 | +1, 0, -1 | 0, 0, 0 |  | 1 |
+| conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 |  |  |  | 0, 0, 0 | 2 |
+| DT loop's own conversion figure (% FS, same window, RC and trim) |  | 0, +1, -1 | 0, +1, 0 | +1, +1, -1 |  |  |
+| power (mW) | at most 7 | 2.29 to 2.31 |  |  |  | 4.69 |
+| impulse (% of V_RT) | at most 5 | 2.84 |  |  |  | 2.16 |
+| startup (us) | at most 5 | 1.25 | 1.30 | 1.10 |  | 3.70 |
+| ct_pm_dm (deg) | at least 55 | 71.2 | 70.6 | 73.6 |  | 15.6 |
+| ct_pm_cm (deg) | at least 55 | 59.6 | 56.2 | 62.3 |  | 1.2 |
+| sc_pm (deg) | at least 55 | 78.3 | 81.3 | 80.3 |  | 23.3 |
+| sc_settle (ns, to 1 %) | at most 11 |  | 3.79 |  |  | 7.21 |
+| sc_settle_target (ns, to 1 %, block target) | at most 9 |  | 3.79 |  |  | 5.21 |
+| sc_settle_fine (ns, to 0.1 %, stretch) | at most 11 |  | 7.46 |  |  | 3.54 |
+| testmode (codes) | -2 to 2 | +2 | +2 | +3 | +2, +2, +2 | missed by 1 (pending) |
+| rdac_skew (ps, project row, 3 samples at each corner) | -40 to 40 | 27.4, 30.2, 34.3 | 11.7, 13.7, 19.8 (signoff sim) | 51.5, 55.9, 59.2 (signoff sim) | | pending |
+| rdac_wander (ps rms, project row, 3 samples at each corner) | at most 20 | 0.4, 0.6, 1.3 | 0.1, 0.1, 0.1 (signoff sim) | 0.5, 0.3, 0.3 (signoff sim) | | 18.7 |
+| ct_ota_gain (dB, project row) | at least 70 | 76.1 | 76.6 | 73.8 |  | 3.8 |
+| ct_ota_ugf (MHz, project row) | at least 100 | 98 | 123 | 77 |  | pending |
+| sc_ota_gain (dB, project row) | at least 70 | 74.8 | 74.3 | 72.0 |  | 2.0 |
+| comparator_decision (ns at 1 mV, project row) | at most 2 | 0.65 | 1.01 | 0.51 |  | 0.99 |
+| comparator_kickback (mV, project row) | at most 2 | 0.03 | 0.17 | 0.03 |  | 1.83 |
+| clock_nonoverlap (ns, project rows) | 0.3 to 0.8 | 0.48 to 0.50 | 0.71 to 0.73 | 0.38 to 0.39 |  | 0.07 |
+| clock_phi2_width (ns, project row) | at least 11.2 | 11.93 | 11.61 | 12.06 |  | 0.41 |
+| clock_retiming_delay t_d (ns, project row) | 2 to 5 | 3.02 | 3.88 | 2.56 |  | 0.56 |
+| ct_offset (mV, 30 samples, project rows) | sigma at most 1.5, every sample within 4.5 | | | | sigma 1.09, -3.26 to 1.71 | 0.41 |
+| comparator_offset (mV, 30 samples, project rows) | sigma at most 10, every sample within 30 | | | | sigma 7.53, -15.53 to 15.92 | 2.47 |
 
 The conversion figure is the mean of 200 output bits (cycles 48 to 247, 16 cycles after the loop closes at the 32nd
 clock edge) minus the input, so one bit is 1 % of full scale. Every figure lies within 1 % of full scale of the DT
@@ -138,9 +164,22 @@ integrator with the schematics of the other cells.
 | impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 876 s |
 | conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 1385 to 1617 s |
 | startup | Whole modulator from a 1 us supply ramp | startup | 76 | 480 to 524 s |
-| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | TIME_testmode |
+| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 2099 to 2327 s |
 
-CPU_PARAGRAPH
+The times are the wall time of one run in the CI run of commit f140101, on the 8-core design machine with seven
+other runs beside it, which is how `signoff run` loads the machine. That run held 110 runs and 10.9 hours of run time
+(`python3 -m olesig.runtimes`, which `.ci/run` prints), and `.ci/run` took 5131 s. Its longest run was the RC test at
+ff_hot (2327 s), and every conversion and RC-test run took longer than the 25 minutes that a run may take. The
+skew bench's mismatch samples at ss_cold and ff_hot, which that run did not yet hold, add six runs of about 700 s.
+The sign-off is therefore still about twice its 6-hour budget, and the pending row ci_time stands.
+
+Drawing the core made each whole-modulator cycle about 1.8 times dearer, since the extracted netlist adds about 3,500
+fF of wiring in 1,600 capacitors. The cuts made on the schematic were a relative tolerance of 2e-3 in the conversion
+deck (its count of wrong decisions stayed 0), the start-up run cut from 6 to 3 us, the run-mode hold cut from 64 to
+32 cycles, and the skew bench's patterns cut from 32 to 16 cycles. Device bypass and a higher truncation tolerance
+(xtrtol) were tried and rejected, because they moved the RC test's ramp or made the retiming flop lose decisions
+(design failures, "Truncation tolerance held at 1" and "Device bypass and the RC test"). `make timing` gave 2.53
+CPU seconds a cycle for 100 cycles of the conversion deck on the schematic core, alone.
 
 ## Layout of the repository
 
