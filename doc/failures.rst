@@ -173,3 +173,17 @@ Layout: impulse error of 43 % on an intermediate drawing
    One intermediate layout gave an impulse error of 43 % of V_RT at tt, with x2 flat after the pulse. The next
    layout, and the present one, give 2.67 % on the same bench. The cause was not isolated, so a start-up sensitivity
    of the extracted core is not ruled out.
+
+RC test late again on the extracted core
+   With the drawn core in every bench the summed count ran +2 at tt and ss_cold and +3 at ff_hot above its
+   prediction (CI run of commit f140101), against 0 on the schematic, and each ramp crossed zero 1.07 to 1.24 cycles
+   late. The extracted leg nodes carry 125 to 132 fF of wiring and the virtual grounds about 230 fF, none of which the
+   14 fF leg compensation was sized for. Not mended yet. The RC-test elements are now measured electrically (the
+   precharge current and time constant), because the extracted netlist renumbers the devices that the first
+   prediction probed.
+
+Skew as charge on the extracted core
+   The skew bench read -1.5 to -4.2 ps on the schematic, and 27 to 34 ps at tt, 12 to 20 ps at ss_cold and 51 to
+   59 ps at ff_hot on the extracted core under mismatch, while the leg crossings of both directions still match within
+   6 ps. The extra charge at each change of the bit grows with temperature (100 ps at ss, 1.62 V, 125 C). Its cause in
+   the drawing is not found yet.
