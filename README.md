@@ -141,7 +141,7 @@ the top level joins, so that ct_ac breaks the loops of the drawn cell itself.
 ![CT integrator layout](doc/ct_integrator_layout.png)
 
 The cell is 226.8 um by 469.5 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 192
-devices and 30 ports (`signoff run signoff/ct_integrator.toml`). Extraction is capacitance only. The extracted
+devices and 30 ports (`signoff run signoff/ct_integrator.toml` in the CI run of commit f140101). Extraction is capacitance only. The extracted
 wiring adds about 230 fF to each virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF
 across each 10.7 fF C_g.
 
@@ -179,7 +179,8 @@ deck (its count of wrong decisions stayed 0), the start-up run cut from 6 to 3 u
 32 cycles, and the skew bench's patterns cut from 32 to 16 cycles. Device bypass and a higher truncation tolerance
 (xtrtol) were tried and rejected, because they moved the RC test's ramp or made the retiming flop lose decisions
 (design failures, "Truncation tolerance held at 1" and "Device bypass and the RC test"). `make timing` gave 2.53
-CPU seconds a cycle for 100 cycles of the conversion deck on the schematic core, alone.
+CPU seconds a cycle for 100 cycles of the conversion deck on the schematic core, alone, on commit 0fc8573 before
+the core was drawn. It was not rerun on the extracted core.
 
 ## Layout of the repository
 
