@@ -149,9 +149,9 @@ C {devices/lab_pin.sym} 500 820 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 850 0 1 {name=l28 sig_type=std_logic lab=F2}
 T {matches M6} 420 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 820 0 0 {name=M8
-L=0.5
-W=48
-nf=4
+L=0.75
+W=72
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,11 +166,11 @@ C {devices/lab_pin.sym} 920 790 0 1 {name=l29 sig_type=std_logic lab=F1}
 C {devices/lab_pin.sym} 880 820 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l32 sig_type=std_logic lab=VON}
-T {vdsat 0.13 V: output reaches 1.2 V at 1.62 V} 840 865 0 0 0.2 0.2 {}
+T {L = 0.75 for gm*ro at 125 C and 1.62 V, where L = 0.5 left 68 dB} 840 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 820 0 0 {name=M9
-L=0.5
-W=48
-nf=4
+L=0.75
+W=72
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,9 +187,9 @@ C {devices/lab_pin.sym} 1340 820 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1340 850 0 1 {name=l36 sig_type=std_logic lab=VOP}
 T {matches M8} 1260 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 1080 0 0 {name=M10
-L=0.5
-W=32
-nf=4
+L=0.75
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,11 +204,11 @@ C {devices/lab_pin.sym} 80 1050 0 1 {name=l37 sig_type=std_logic lab=VON}
 C {devices/lab_pin.sym} 40 1080 0 0 {name=l38 sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 80 1080 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 1110 0 1 {name=l40 sig_type=std_logic lab=N1}
-T {gm*ro 90; output reaches 0.6 V} 0 1125 0 0 0.2 0.2 {}
+T {L = 0.75 beside the p cascode for gain at 125 C} 0 1125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1080 0 0 {name=M11
-L=0.5
-W=32
-nf=4
+L=0.75
+W=48
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,8 +283,8 @@ C {devices/lab_pin.sym} 80 1460 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 1490 0 1 {name=l56 sig_type=std_logic lab=XB1}
 T {IB diode, one M6 finger} 0 1505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1460 0 0 {name=MB1C
-L=0.5
-W=4.8
+L=0.75
+W=7.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -397,8 +397,8 @@ C {devices/lab_pin.sym} 920 1720 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1750 0 1 {name=l80 sig_type=std_logic lab=XB2}
 T {10 uA legs: MB1 copies, cascoded like M6} 840 1765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 1720 0 0 {name=MB2C
-L=0.5
-W=4.8
+L=0.75
+W=7.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -473,8 +473,8 @@ C {devices/lab_pin.sym} 920 1980 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 2010 0 1 {name=l96 sig_type=std_logic lab=XB3}
 T {as MB2} 840 2025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 1980 0 0 {name=MB3C
-L=0.5
-W=4.8
+L=0.75
+W=7.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -530,8 +530,8 @@ C {devices/lab_pin.sym} 500 2240 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 2270 0 1 {name=l108 sig_type=std_logic lab=XB4}
 T {as MB2} 420 2285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2240 0 0 {name=MB4C
-L=0.5
-W=4.8
+L=0.75
+W=7.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -549,8 +549,8 @@ C {devices/lab_pin.sym} 920 2240 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 2270 0 1 {name=l112 sig_type=std_logic lab=VBC}
 T {as MB1C} 840 2285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 2240 0 0 {name=MRC
-L=0.5
-W=4
+L=0.75
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -606,8 +606,8 @@ C {devices/lab_pin.sym} 500 2500 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 2530 0 1 {name=l124 sig_type=std_logic lab=XB5}
 T {as MB2} 420 2545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2500 0 0 {name=MB5C
-L=0.5
-W=4.8
+L=0.75
+W=7.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
