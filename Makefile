@@ -71,15 +71,13 @@ check: setup all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-# Both configurations, the drawn core's on three cores beside the modulator's, and a failure of one does not stop
-# the other. The core's run is short, and its log is printed once the modulator's run ends.
+# Both configurations one after the other, each on every core, and a failure of one does not stop the other.
+# Run side by side they put eleven runs on eight cores and stretched every run that started in the first minutes.
 signoff: all
 	@mkdir -p build
 	status=0; \
-	signoff run -j 3 signoff/ct_integrator.toml > build/signoff.ct_integrator.log 2>&1 & core=$$!; \
+	signoff run signoff/ct_integrator.toml || status=1; \
 	signoff run signoff/olesig.toml || status=1; \
-	wait $$core || status=1; \
-	cat build/signoff.ct_integrator.log; \
 	exit $$status
 
 # Main job: the whole modulator at the typical corner, its bit densities and a plot under build/main
