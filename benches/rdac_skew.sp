@@ -91,8 +91,9 @@ cdout dout 0 50f
 
 .save v(clk) v(bit) v(y1p) v(y1n) v(xct.legp) v(xct.legn)
 * Steps of at most 50 ps. The step control alone, at 0.05 or 0.01 pC, placed the DAC edge 0.1 to 0.6 ns early
-* and moved it from cycle to cycle, which swamps a skew of tens of picoseconds.
-.options chgtol=5e-14
+* and moved it from cycle to cycle, which swamps a skew of tens of picoseconds. KLU gives the same skew in half
+* the time of the default solver.
+.options klu chgtol=5e-14
 .tran 1n 894n 0 50p
 
 .control
