@@ -89,6 +89,8 @@ iproben 0 outn dc 0 ac 0
 vprobec cmi cmo dc 0 ac 0
 iprobec 0 cmi dc 0 ac 0
 
+* KLU gives the same figures as the default solver in about half the time
+.options klu
 .control
 set num_threads=1
 op

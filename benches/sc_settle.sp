@@ -97,7 +97,7 @@ xcb rb 0 sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9 MF=1 m=1
 vct ramp rt 0
 xct rt 0 sky130_fd_pr__cap_mim_m3_1 W=2.057 L=2.057 MF=1 m=1
 
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
 save vdd outp outn phi2 phi2e phi1e inp inn vrefp vrefn vcu#branch vcb#branch vct#branch vddsc#branch
