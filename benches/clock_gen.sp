@@ -50,6 +50,7 @@ cw14 dout 0 100f
 cw15 dacon 0 30f
 cw16 prer 0 30f
 
+.options klu
 .control
 set num_threads=1
 save vdd clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc clkr vdd#branch

@@ -72,6 +72,7 @@ xl17 prer_load prer vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.
 xl18 prer_load prer vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.08286 nrs=0.08286
 cdout dout 0 100f
 
+.options klu
 .control
 set num_threads=1
 save vdd clk clkc clkr inp inn inp_source inn_source comp bit bitb dacon prer dout vdd#branch
