@@ -356,7 +356,7 @@ T {matched to M16} 1920 815 0 0 0.2 0.2 {}
 T {Miller compensation} 540 1040 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1150 0 0 {name=R1
 W=1
-L=1
+L=3
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -364,16 +364,16 @@ mult=1
 C {lab_pin.sym} 600 1120 0 1 {name=l69 sig_type=std_logic lab=VON}
 C {lab_pin.sym} 600 1180 0 1 {name=l70 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 580 1150 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {about 700 Ohm, above 1/gm of M14, puts the} 660 1195 0 0 0.2 0.2 {}
-T {zero in the left half plane} 660 1209 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1150 0 0 {name=C1 model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
+T {about 1.3 kOhm, well above 1/gm of M14, puts the} 660 1195 0 0 0.2 0.2 {}
+T {zero in the left half plane near 300 MHz} 660 1209 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 1150 0 0 {name=C1 model=cap_mim_m3_1 W=16.4 L=16.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 1120 0 1 {name=l72 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1020 1180 0 1 {name=l73 sig_type=std_logic lab=z1}
-T {0.8 pF, loop unity gain near 100 MHz at tt} 1080 1195 0 0 0.2 0.2 {}
+T {0.55 pF, unity gain of 100 MHz or more at ff_hot} 1080 1195 0 0 0.2 0.2 {}
 T {with M7. Bottom plate on the driven side} 1080 1209 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 1150 0 0 {name=R2
 W=1
-L=1
+L=3
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -382,7 +382,7 @@ C {lab_pin.sym} 1440 1120 0 1 {name=l74 sig_type=std_logic lab=VOP}
 C {lab_pin.sym} 1440 1180 0 1 {name=l75 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 1420 1150 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {as R1} 1500 1195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1150 0 0 {name=C2 model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1150 0 0 {name=C2 model=cap_mim_m3_1 W=16.4 L=16.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1860 1120 0 1 {name=l77 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1860 1180 0 1 {name=l78 sig_type=std_logic lab=z2}
 T {as C1} 1920 1195 0 0 0.2 0.2 {}
@@ -422,8 +422,8 @@ C {lab_pin.sym} 1860 1560 0 1 {name=l88 sig_type=std_logic lab=VON}
 T {as C3} 1920 1575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1530 0 0 {name=M18
 L=2
-W=32
-nf=8
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,7 +438,7 @@ C {lab_pin.sym} 2300 1500 0 1 {name=l89 sig_type=std_logic lab=ctail}
 C {lab_pin.sym} 2260 1530 0 0 {name=l90 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 2300 1560 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 1530 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {40 uA error amplifier tail} 2340 1575 0 0 0.2 0.2 {}
+T {20 uA tail of M19} 2340 1575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 1530 0 0 {name=M19
 L=0.5
 W=4
@@ -474,7 +474,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 1760 0 1 {name=l97 sig_type=std_logic lab=cref}
 C {lab_pin.sym} 580 1790 0 0 {name=l98 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 620 1820 0 1 {name=l99 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 620 1820 0 1 {name=l99 sig_type=std_logic lab=ctail2}
 C {lab_pin.sym} 620 1790 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {matched to M19} 660 1835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 1790 0 0 {name=M21
@@ -516,6 +516,8 @@ C {lab_pin.sym} 1460 1760 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 1790 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {20 uA diode, small for a fast cref pole. LVT} 1500 1835 0 0 0.2 0.2 {}
 T {so cref stays above the pair at 1.62 V} 1500 1849 0 0 0.2 0.2 {}
+T {At L = 0.5 the DIBL of M22 against M23 moved} 1500 1863 0 0 0.2 0.2 {}
+T {the output CM by 70 mV at ff, 125 C} 1500 1877 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 1790 0 0 {name=M23
 L=1
 W=4
@@ -554,3 +556,47 @@ C {lab_pin.sym} 2260 1790 0 0 {name=l114 sig_type=std_logic lab=CMO}
 C {lab_pin.sym} 2300 1820 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 1790 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {CMO diode, 1/4 of M9} 2340 1835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2050 0 0 {name=M25
+L=2
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2020 0 1 {name=l117 sig_type=std_logic lab=ctail2}
+C {lab_pin.sym} 580 2050 0 0 {name=l118 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 620 2080 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 2050 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {20 uA tail of M20, matched to M18} 660 2095 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 2050 0 0 {name=M26
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 2020 0 1 {name=l121 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 1000 2050 0 0 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 2080 0 1 {name=l123 sig_type=std_logic lab=ctail2}
+C {lab_pin.sym} 1040 2050 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {triode, 4 to 6 kOhm between the split tails. It halves} 1080 2095 0 0 0.2 0.2 {}
+T {the CM loop gain, which the smaller C1 had raised} 1080 2109 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2050 0 0 {name=C5 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 2020 0 1 {name=l125 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 1440 2080 0 1 {name=l126 sig_type=std_logic lab=ctail2}
+T {0.5 pF across M26 restores the full gain of the pair} 1500 2095 0 0 0.2 0.2 {}
+T {above about 50 MHz, a lead at the CM crossover} 1500 2109 0 0 0.2 0.2 {}
