@@ -266,8 +266,8 @@ set pair_dummy [list mos nfet_01v8_lvt 8.0 1 {VSS VSS VSS VSS}]
 set quad_lower [list $pair_dummy {*}[lrange $pair_a 0 3] {*}[lrange $pair_b 0 3] $pair_dummy]
 set quad_upper [list $pair_dummy {*}[lrange $pair_b 4 7] {*}[lrange $pair_a 4 7] $pair_dummy]
 
-# First-stage pairs of the OTA with their fingers interleaved ABBA. The output stage stays side by side, which
-# keeps the two outputs' stubs apart.
+# First-stage pairs of the OTA and the two tails of its CMFB amplifier, their fingers interleaved ABBA. The output
+# stage stays side by side, which keeps the two outputs' stubs apart.
 proc interleave {a b} {
     set first [fingers $a]
     set second [fingers $b]
@@ -279,6 +279,7 @@ proc interleave {a b} {
     return $result
 }
 set ota_n [interleave x1.XM10 x1.XM11]
+lappend ota_n {*}[interleave x1.XM18 x1.XM25]
 lappend ota_n {*}[row_of [pick x1.* {is_model nfet_01v8}]]
 lappend ota_n {*}[row_of [pick x1.* {is_model nfet_01v8_lvt}]]
 set ota_p [interleave x1.XM12 x1.XM13]
