@@ -206,8 +206,9 @@ def test_deck(header, netlist, stop_time):
         inline(ROOT / "benches" / "olesig_bench.spice"),
         ".save v(clk) v(rst_n) v(done) v(xdut.dacon) v(xdut.y1p) v(xdut.y1n) v(count7) v(count6) v(count5) v(count4)"
         " v(count3) v(count2) v(count1) v(count0)",
-        # The charge tolerance of the conversion deck. KLU found no operating point here at ss_cold.
-        ".options chgtol=5e-14",
+        # The conversion deck's tolerances. On KLU the count and ramp error match the default solver's (+2 and
+        # 1.11 cycles at tt) in about two thirds of the time, and the operating point needs true gmin stepping.
+        ".options klu chgtol=5e-14 reltol=2e-3",
         f".tran 1n {stop_time:.4g}",
         ".control",
         "set num_threads=1",
