@@ -1,7 +1,9 @@
 CT integrator: input offset of its OTA, in the hold state of the sequencer, loaded by the SC stage
 
 * supply, bias and references, with their source impedance
-vdd vdd 0 {vdd}
+* The supply ramps up in 200 ns and the run starts from zero without an operating point, because the SC stage's
+* floating CMFB node leaves the DC solution ill-posed and ngspice would fall back to a transient of its own.
+vdd vdd 0 pwl(0 0 200n {vdd})
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 vcm vcm_source 0 0.9
@@ -51,26 +53,45 @@ cw_x2p x2p 0 20f
 cw_x2n x2n 0 20f
 cw_ib ib_sc 0 30f
 
+.save v(y1p) v(y1n) v(xct.sump) v(xct.sumn)
+
 .control
 set num_threads=1
-op
+tran 1n 6u 0 20n uic
+
 * The offset is read at the OTA's own inputs (VIP on the N sum node), so the resistor mismatch of the network
-* does not enter it.
-let offset = 1000 * (v(xct.sumn) - v(xct.sump))
-let y1 = 1000 * (v(y1p) - v(y1n))
-let y1_cm = (v(y1p) + v(y1n)) / 2
+* does not enter it. The hold loop settles with R_pre C_int, so the last microsecond shows whether it has.
+let vid = 1000 * (v(xct.sumn) - v(xct.sump))
+let y1_diff = 1000 * (v(y1p) - v(y1n))
+let y1_mid = (v(y1p) + v(y1n)) / 2
+foreach name offset offset_early y1 y1_cm
+  let $name = -1e3
+end
+meas tran offset find vid at=6u
+meas tran offset_early find vid at=5u
+meas tran y1 find y1_diff at=6u
+meas tran y1_cm find y1_mid at=6u
+
 let error = 0
+if offset < -999 | offset_early < -999 | y1 < -999 | y1_cm < -999
+  let error = 1
+end
 if abs(y1_cm - 0.9) > 0.1
   let error = 1
 end
 if abs(y1) > 200
   let error = 1
 end
+let drift = abs(offset - offset_early)
+if drift > 0.005
+  let error = 1
+end
 if error > 0
-  echo "Error: the hold state did not settle, y1 = $&y1 mV, common mode $&y1_cm V"
+  echo "Error: the hold state did not settle, y1 = $&y1 mV, common mode $&y1_cm V, offset drift $&drift mV in the last us"
 else
   echo "offset_mv = $&offset"
   echo "y1_mv = $&y1"
+  echo "offset_drift_mv = $&drift"
 end
 .endc
 .end
