@@ -70,14 +70,13 @@ xgsn4 vcm phi2b cgn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0
 xcgn vcm cgn sky130_fd_pr__cap_mim_m3_1 W=2.158 L=2.158 MF=1 m=1
 
 .option method=gear
-.save v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(phi2e) v(vdd)
+.save v(outp) v(outn) v(phi2e) v(vdd)
 
 .control
 set num_threads=1
 tran 10p 1.31u 0 100p
 let half = v(vdd)[0] / 2
 let x2 = v(outp) - v(outn)
-let sum = v(xdut.sump) - v(xdut.sumn)
 
 * x2 at the end of every integrating phase, 0.1 ns before PHI2E opens the summing node
 let count = 52
@@ -175,49 +174,6 @@ while index lt count - 1
   let index = index + 1
 end
 
-* Feedback factor in the integrating phase. Once the bottom plates have settled, the summing nodes are a capacitive
-* divider between the output and fixed nodes, so they follow x2 by exactly beta while the OTA settles. Each step of
-* the down ramp near zero is read from its 50 % point to its end.
-let beta_sum = 0
-let beta_count = 0
-let beta_low = 1
-let beta_high = 0
-let index = 0
-while index lt count - 1
-  let start = levels[index]
-  let finish = levels[index + 1]
-  if times[index + 1] gt 515n & abs(start) lt 0.5 & abs(finish) lt 0.5
-    let middle = (start + finish) / 2
-    let from_time = times[index]
-    let to_time = times[index + 1]
-    let halfway = -1
-    let sum_halfway = -100
-    let sum_end = -100
-    meas tran halfway when x2=$&middle cross=1 from=$&from_time to=$&to_time
-    meas tran sum_halfway find sum at=$&halfway
-    meas tran sum_end find sum at=$&to_time
-    if halfway gt 0 & sum_halfway gt -99 & sum_end gt -99
-      let beta = (sum_end - sum_halfway) / (finish - middle)
-      let beta_sum = beta_sum + beta
-      let beta_count = beta_count + 1
-      if beta lt beta_low
-        let beta_low = beta
-      end
-      if beta gt beta_high
-        let beta_high = beta
-      end
-    else
-      let missing = missing + 1
-    end
-  end
-  let index = index + 1
-end
-if beta_count lt 2
-  let missing = missing + 1
-  let beta_count = 1
-end
-let beta_mean = beta_sum / beta_count
-
 if missing gt 0 | found_high = 0 | found_low = 0
   echo "Error: $&missing samples or measures missing, or a ramp never reached its limit (high $&found_high, low $&found_low)"
 else
@@ -226,13 +182,10 @@ else
     let range = -edge_low
   end
   let step_mv = 1000 * up_step
-  let beta_spread = beta_high - beta_low
   echo "range_v = $&range"
   echo "x2_high_v = $&edge_high"
   echo "x2_low_v = $&edge_low"
   echo "step_mv = $&step_mv"
-  echo "feedback_factor = $&beta_mean"
-  echo "feedback_factor_spread = $&beta_spread"
 end
 .endc
 .end
