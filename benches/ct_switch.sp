@@ -143,6 +143,32 @@ while row < 7
   set y1_dc = $&y1_dc
   set sum_dc = $&sum_dc
   set leg_dc = $&leg_dc
+
+  * DC current and drop of every switch, for the chord resistance where a current flows
+  let dc_in_p = -i(vinp)
+  let dc_in_n = -i(vinn)
+  let dc_leg_p = -i({$source_p})
+  let dc_leg_n = -i({$source_n})
+  let dc_pre_p = dc_in_p + dc_leg_p
+  let dc_pre_n = dc_in_n + dc_leg_n
+  let drop_in_p = v(xct.inp_r) - v(xct.sump)
+  let drop_in_n = v(xct.inn_r) - v(xct.sumn)
+  let drop_pre_p = v(xct.sump) - v(xct.prep)
+  let drop_pre_n = v(xct.sumn) - v(xct.pren)
+  let drop_leg_p = v({$source_p}) - v(xct.legp)
+  let drop_leg_n = v({$source_n}) - v(xct.legn)
+  set dc_in_p = $&dc_in_p
+  set drop_in_p = $&drop_in_p
+  set dc_in_n = $&dc_in_n
+  set drop_in_n = $&drop_in_n
+  set dc_leg_p = $&dc_leg_p
+  set drop_leg_p = $&drop_leg_p
+  set dc_leg_n = $&dc_leg_n
+  set drop_leg_n = $&drop_leg_n
+  set dc_pre_p = $&dc_pre_p
+  set drop_pre_p = $&drop_pre_p
+  set dc_pre_n = $&dc_pre_n
+  set drop_pre_n = $&drop_pre_n
   destroy $curplot
   setplot const
   if abs($y1_dc) > 0.1
@@ -184,6 +210,27 @@ while row < 7
   let r_pre_n = real(({$run1}.v(xct.pren) - {$run1}.v(y1p)) / i_pre_n)
   * nearly all of the input current must leave through R_pre, else the sum node is no virtual ground
   let share = real(i_pre_p / i_in_p)
+
+  * The AC run moves the whole branch by 1 V, so a switch that carries a DC current also shows how its resistance
+  * changes with its voltage. Where more than 0.2 uA flows, the chord resistance of the DC drop is taken instead.
+  if abs($dc_in_p) gt 0.2e-6
+    let s_in_p = $drop_in_p / $dc_in_p
+  end
+  if abs($dc_in_n) gt 0.2e-6
+    let s_in_n = $drop_in_n / $dc_in_n
+  end
+  if abs($dc_leg_p) gt 0.2e-6
+    let s_leg_p = $drop_leg_p / $dc_leg_p
+  end
+  if abs($dc_leg_n) gt 0.2e-6
+    let s_leg_n = $drop_leg_n / $dc_leg_n
+  end
+  if abs($dc_pre_p) gt 0.2e-6
+    let s_pre_p = $drop_pre_p / $dc_pre_p
+  end
+  if abs($dc_pre_n) gt 0.2e-6
+    let s_pre_n = $drop_pre_n / $dc_pre_n
+  end
 
   * each switch against the resistor of its own branch
   compose switches values $&s_in_p $&s_in_n $&s_pre_p $&s_pre_n $&s_leg_p $&s_leg_n
