@@ -525,6 +525,13 @@ foreach name $cap_names {
     dict lappend plates $first $second
     dict lappend plates $second $first
 }
+# The R-DAC legs swing the full reference at every change of the bit. Their columns keep 8 um from those of
+# high-impedance nets, because 9 fF from legn to the CMFB sense at 2 um read as 31 ps of DAC skew at tt.
+set loud_nets {legp legn}
+set loud [u 8.0]
+proc sensitive {net} {
+    expr {($net in $::signal_nets && $net ni $::loud_nets) || [string match x1_* $net]}
+}
 proc channel_index {channel} {
     lassign [split $channel ,] r side
     expr {2 * $r + ($side eq "up")}
@@ -559,6 +566,10 @@ foreach entry [lsort -integer -decreasing -command {apply {{a b} {
             if {$olow > $high || $ohigh < $low} { continue }
             set need [expr {max($mine, $oneed)}]
             if {[dict exists $plates $net] && [lindex $other 4] in [dict get $plates $net]} { set need [u 6.0] }
+            set neighbour [lindex $other 4]
+            if {($net in $loud_nets && [sensitive $neighbour]) || ($neighbour in $loud_nets && [sensitive $net])} {
+                set need [expr {max($need, $loud)}]
+            }
             if {abs($candidate - $ox) < $need} { set free 0; break }
         }
         if {$free} { break }
