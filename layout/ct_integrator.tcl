@@ -373,6 +373,9 @@ foreach name $cap_names {
 if {[llength $int_units] != 2} { error "C_int is not two pairs of units: $int_units" }
 set int_side [param [lindex $int_units 0] W]
 
+proc on_leg {name} {
+    expr {$name ne {} && ([lsearch -exact [nets_of $name] legp] >= 0 || [lsearch -exact [nets_of $name] legn] >= 0)}
+}
 proc place_caps {} {
     global int_units int_side other_caps
     lassign $int_units a b
@@ -421,8 +424,12 @@ proc place_caps {} {
 
     # Other capacitors left of the ring, above their switches and level with its lowest row, which keeps their
     # stubs and tracks short. C_g is the smallest and the most sensitive to parallel wiring, so it goes outermost.
+    # The leg capacitors keep 8 um from their neighbours, whose plates would otherwise take the legs' swing.
     set x [expr {$px1 - [u 2.0]}]
+    set previous {}
     foreach name [lreverse $other_caps] {
+        if {[on_leg $previous] || [on_leg $name]} { set x [expr {$x - [u 6.0]}] }
+        set previous $name
         set unit [mim_unit [param $name W] {*}[nets_of $name]]
         lassign [lindex $unit 4] qx1 qy1 qx2 qy2
         set x [expr {$x - $qx2}]
@@ -606,11 +613,12 @@ dict for {channel terms} $channel_terms {
         set b [expr {max($b, $a + 100)}]
         lappend intervals [list $net $a $b]
     }
-    # A signal net also keeps the tracks on either side empty along its length
+    # A signal net also keeps the tracks on either side empty along its length. So do the joints of the R-DAC
+    # chains: the R-DAC is a distributed RC line, and packed joints slowed its settling at the sampling instant.
     set ends {}
     foreach interval [lsort -integer -index 1 $intervals] {
         lassign $interval net a b
-        set wide [expr {$net in $signal_nets}]
+        set wide [expr {$net in $signal_nets || [string match rdac* $net]}]
         set slot 0
         while 1 {
             set free 1
