@@ -374,6 +374,9 @@ foreach name $cap_names {
 if {[llength $int_units] != 2} { error "C_int is not two pairs of units: $int_units" }
 set int_side [param [lindex $int_units 0] W]
 
+proc on_leg {name} {
+    expr {$name ne {} && ([lsearch -exact [nets_of $name] legp] >= 0 || [lsearch -exact [nets_of $name] legn] >= 0)}
+}
 proc place_caps {} {
     global int_units int_side other_caps
     lassign $int_units a b
@@ -422,8 +425,12 @@ proc place_caps {} {
 
     # Other capacitors left of the ring, above their switches and level with its lowest row, which keeps their
     # stubs and tracks short. C_g is the smallest and the most sensitive to parallel wiring, so it goes outermost.
+    # The leg capacitors keep 8 um from their neighbours, whose plates would otherwise take the legs' swing.
     set x [expr {$px1 - [u 2.0]}]
+    set previous {}
     foreach name [lreverse $other_caps] {
+        if {[on_leg $previous] || [on_leg $name]} { set x [expr {$x - [u 6.0]}] }
+        set previous $name
         set unit [mim_unit [param $name W] {*}[nets_of $name]]
         lassign [lindex $unit 4] qx1 qy1 qx2 qy2
         set x [expr {$x - $qx2}]
@@ -526,6 +533,13 @@ foreach name $cap_names {
     dict lappend plates $first $second
     dict lappend plates $second $first
 }
+# The R-DAC legs swing the full reference at every change of the bit. Their columns keep 8 um from those of
+# high-impedance nets, because 9 fF from legn to the CMFB sense at 2 um read as 31 ps of DAC skew at tt.
+set loud_nets {legp legn}
+set loud [u 8.0]
+proc sensitive {net} {
+    expr {($net in $::signal_nets && $net ni $::loud_nets) || [string match x1_* $net]}
+}
 proc channel_index {channel} {
     lassign [split $channel ,] r side
     expr {2 * $r + ($side eq "up")}
@@ -560,6 +574,10 @@ foreach entry [lsort -integer -decreasing -command {apply {{a b} {
             if {$olow > $high || $ohigh < $low} { continue }
             set need [expr {max($mine, $oneed)}]
             if {[dict exists $plates $net] && [lindex $other 4] in [dict get $plates $net]} { set need [u 6.0] }
+            set neighbour [lindex $other 4]
+            if {($net in $loud_nets && [sensitive $neighbour]) || ($neighbour in $loud_nets && [sensitive $net])} {
+                set need [expr {max($need, $loud)}]
+            }
             if {abs($candidate - $ox) < $need} { set free 0; break }
         }
         if {$free} { break }
@@ -596,11 +614,12 @@ dict for {channel terms} $channel_terms {
         set b [expr {max($b, $a + 100)}]
         lappend intervals [list $net $a $b]
     }
-    # A signal net also keeps the tracks on either side empty along its length
+    # A signal net also keeps the tracks on either side empty along its length. So do the joints of the R-DAC
+    # chains: the R-DAC is a distributed RC line, and packed joints slowed its settling at the sampling instant.
     set ends {}
     foreach interval [lsort -integer -index 1 $intervals] {
         lassign $interval net a b
-        set wide [expr {$net in $signal_nets}]
+        set wide [expr {$net in $signal_nets || [string match rdac* $net]}]
         set slot 0
         while 1 {
             set free 1
