@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
 below comes with a concrete failing case, worked from the DT prototype's difference equations, the kit's model
 files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
-waveforms, added R16 to R24. The last column names the test or
+waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -155,3 +155,27 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - serious
      - DACON and PRER take the bit's dual-rail driver, and the impulse bench measures its pulse edges on the DAC.
      - impulse and testmode.
+   * - R25. The retiming delay of four starved inverters ran 1.86 ns at ff, 1.98 V, -40 C and 4.87 ns at ss, 1.62 V,
+       125 C, outside its 2 to 5 ns window at the fast crossing.
+     - serious
+     - Two poly-R and MIM RC stages behind strong drivers set t_d, and RC's low and high corners come with the slow
+       and fast transistors.
+     - clock_retiming_delay at the three corners, clock_retiming_delay_cold at ff, 1.98 V, -40 C, and the crossed
+       corners of ``make crossed``.
+   * - R26. The SC OTA's gain fell to 68.2 dB at ss, 1.62 V, 125 C, where its 0.5 um cascodes sat close to the edge
+       of saturation.
+     - minor
+     - Both cascode pairs at L = 0.75 um, which keeps the phase margin above 67 deg.
+     - sc_ota_gain at the three corners and sc_ota_gain_hot at ss, 1.62 V, 125 C.
+   * - R27. The CT OTA's unity-gain frequency was 77 MHz at ff_hot on the extracted core, and the CT common-mode
+       margin 54.4 deg at ff, 1.98 V, 125 C with low R and C.
+     - serious
+     - Smaller Miller capacitors with a longer zero resistor, and a CMFB amplifier with a split, degenerated tail and
+       a lead capacitor.
+     - ct_ota_ugf, ct_pm_dm and ct_pm_cm on the extracted core, and the crossed corners.
+   * - R28. The drawn leg and R-DAC wiring coupled into the OTA and slowed the R-DAC line, which read as 51 to 59 ps
+       of skew at ff_hot, and the drawn R_pre line made each RC-test ramp about a cycle late.
+     - serious
+     - The leg columns keep 8 um from the signal nets, the chains' joints keep their neighbouring tracks empty, and a
+       24 fF MIM across each R_pre puts the line's charge in during the precharge.
+     - rdac_skew and testmode on the extracted core.

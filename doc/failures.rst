@@ -174,16 +174,84 @@ Layout: impulse error of 43 % on an intermediate drawing
    layout, and the present one, give 2.67 % on the same bench. The cause was not isolated, so a start-up sensitivity
    of the extracted core is not ruled out.
 
-RC test late again on the extracted core
-   With the drawn core in every bench the summed count ran +2 at tt and ss_cold and +3 at ff_hot above its
-   prediction (CI run of commit f140101), against 0 on the schematic, and each ramp crossed zero 1.07 to 1.24 cycles
-   late. The extracted leg nodes carry 125 to 132 fF of wiring and the virtual grounds about 230 fF, none of which the
-   14 fF leg compensation was sized for. Not mended yet. The RC-test elements are now measured electrically (the
-   precharge current and time constant), because the extracted netlist renumbers the devices that the first
-   prediction probed.
+Retiming delay over the crossed corners
+   The retiming delay came from four inverters with 3.5 um pull-downs, and it ran from 1.86 ns at ff, 1.98 V, -40 C
+   to 4.87 ns at ss, 1.62 V, 125 C, a spread of 2.6 against a 2 to 5 ns window. Two RC stages of poly resistor and
+   MIM capacitor between plain inverters now set t_d. With 120 um resistors it read 4.2 to 4.5 ns, and with 82 um
+   3.0 to 3.8 ns at the locked corners, but 5.14 ns at ss, 1.62 V, -40 C with high R and C and 2.34 ns at ff,
+   1.98 V, 125 C with low R and C. The drivers of the RC added their own on-resistance, which follows the
+   transistors, so they were made four times wider, and with 78 um resistors t_d runs 2.14 to 4.82 ns over every
+   crossing (clock_gen bench, `signoff sim`, schematic).
+
+SC OTA gain at the hot, slow crossing
+   The SC OTA's gain was 68.2 dB at ss, 1.62 V, 125 C. Its p cascodes (L = 0.5 um) sat 0.13 V above saturation
+   there with a gm*ro of 41, and the p side's output resistance was half the n side's. Doubling their length
+   (L = 1 um, W = 96 um) gave 71.2 dB, but the extra gate capacitance at the folding node took the phase margin
+   down to 52.2 deg at ss_cold. At L = 0.75 um and W = 72 um the gain was 69.8 dB, and lengthening the n cascodes to
+   0.75 um as well brought it to 71.0 dB with at least 67 deg of margin at every corner (sc_ac, `signoff sim`).
+
+CT OTA unity-gain frequency at the hot corners
+   On the extracted core the OTA's unity-gain frequency with its real load was 98 MHz at tt and 77 MHz at ff_hot,
+   under its 100 MHz target, because the input pair's gm falls with temperature and the Miller capacitors sit at
+   their high corner there. With 0.6 pF Miller capacitors alone ff_hot reached 106 MHz on the schematic and lost it
+   again on the extracted core. The Miller capacitors are now 0.55 pF with a 1.3 kOhm zero resistor (zero near
+   300 MHz), which gives 108 MHz at ff_hot and 135 MHz at tt on the extracted core (ct_ac, `signoff sim`).
+
+CT common-mode margin after the faster OTA
+   The CMFB loop integrates on the same Miller capacitors, so the smaller ones raised its crossover from 46 to
+   64 MHz, and the CM margin fell to 51.7 deg at ff, 1.98 V, 125 C with low R and C. The CMFB amplifier's tail is
+   now split into two 20 uA sources joined by a triode device, which halves the CM loop gain. The extracted sense
+   node then still held the CM margin at 55.0 deg at ss_cold, so a 0.5 pF lead capacitor across the triode device
+   was added, and the CM margin is at least 65.4 deg at every corner and crossing that was run.
+
+CMFB mirror in weak inversion
+   One trial shortened the CMFB's LVT PMOS mirror to L = 0.5 um. It ran in weak inversion with 0.35 V on one side
+   and 1.31 V on the other, and DIBL moved the output common mode 70 mV at ff, 125 C. The mirror stays at L = 1 um.
+   Halving the CMFB's DC gain leaves the output common mode 11 to 28 mV under VCM on the extracted core, from the
+   mirror error between the tail source and its diode.
 
 Skew as charge on the extracted core
-   The skew bench read -1.5 to -4.2 ps on the schematic, and 27 to 34 ps at tt, 12 to 20 ps at ss_cold and 51 to
-   59 ps at ff_hot on the extracted core under mismatch, while the leg crossings of both directions still match within
-   6 ps. The extra charge at each change of the bit grows with temperature (100 ps at ss, 1.62 V, 125 C). Its cause in
-   the drawing is not found yet.
+   The skew read 27 to 59 ps on the first drawing, against under 5 ps on the schematic, and it had two causes in the
+   wiring. The leg columns ran 2 um beside the CMFB sense column (9.3 fF to legn over about 210 um) and the OTA's
+   first-stage drain (6.2 fF to legp), so each change of the bit kicked the OTA. Moving only the legn-to-sense
+   coupling to ground in a short deck of the core alone took tt from 31 to 6.8 ps. Each R-DAC chain also carried
+   about 50 fF of joint wiring, with the P and N joints side by side, which slowed the R-DAC line so that its current
+   was still settling at the sample 8.4 ns after the edge. The 1010 window of the skew bench ends on such a sample
+   and the 1100 window does not, so the tail read as skew, and the figure moved with the sample instant (851 ps down
+   to 40 ps at ff_hot from 6 ns before to 1.4 ns after the falling edge), which a real charge skew would not do.
+   Changing C25 and C26 by -5 or +6 fF left the ff_hot figure where it was. The leg columns and leg capacitors now
+   keep 8 um from the signal nets and the chains' joints keep their neighbouring tracks empty, and the skew reads
+   -5.5, -13.2 and +4.0 ps at tt, ss_cold and ff_hot (rdac_skew, `signoff sim`, extracted core). Putting the two
+   R-DAC chains far apart cut their coupling from 15.6 to 1.1 fF but gave -21 ps at ff_hot and ss_cold, so it was
+   taken out. About -12 ps remain at ss_cold that do not move with the sample instant, and their cause is not found.
+
+RC test late on the extracted core
+   The ramp ran about 2 % slower than its prediction because the precharge loop settles through the distributed
+   R_pre line, so the time constant that the command measures is R_pre (C_int - C_line / 6). The line is 83 fF of
+   resistor body and about 6 fF at each joint on the drawn core, some 25 fF of C_line / 6. In a short deck of the
+   core alone the ramp was 0.44 cycle late on the schematic and 0.69 cycle on the extracted core. A 24 fF MIM across
+   each R_pre (C27, C28) puts that charge in during the precharge and only hangs off the output once S_pre opens,
+   which left 0.07 cycle at tt and -0.06 cycle at ff_hot, and the RC test now counts 0 at tt (testmode,
+   `signoff sim`, extracted core). The capacitor is sized for the drawn line, so on the schematic alone it
+   overcompensates by about 0.2 cycle.
+
+Offset bench without an operating point
+   The ct_offset bench's operating point fell back to ngspice's transient step in 11 of 30 samples, because the SC
+   stage in its hold leaves the CMFB node floating and the reset open, and a .nodeset did not help. The bench now
+   powers up from a 200 ns supply ramp with no operating point and fails if the offset still moves by more than
+   5 uV in the last microsecond.
+
+Switch resistance read through the AC run
+   The first switch bench read the resistance from a 1 Hz AC run, which also shows the slope of the resistance with
+   voltage when a switch carries DC current, and it gave 8 and -133 Ohm at 0.4 and 0.65 V at ss_cold. It now takes
+   the DC drop wherever more than 0.2 uA flows.
+
+Run time of the sign-off
+   KLU gives the same figures as ngspice's default solver on every deck tried (the skew at tt to 0.001 ps, the
+   stability and settling figures to the printed digit), and it halves the runs whose steps are short: the skew
+   bench took 590 s against 1133 s and ct_ac 568 s against 1050 s side by side on a loaded machine. The RC test on
+   KLU with the conversion deck's relative tolerance counted +2 at tt and ss_cold, as the default solver had, with the
+   ramp error within 0.02 cycle at tt, and its operating point at ss_cold now comes through true gmin stepping. A truncation tolerance of 2
+   (xtrtol) cut a conversion run at ss_cold by 11 % with no wrong decision, but it moved the DAC edge by up to
+   0.12 ns, so the truncation tolerance stays at 1. The two sign-off configurations ran side by side and put eleven
+   runs on eight cores, so they now run one after the other.

@@ -71,21 +71,41 @@ The impulse error is referred to the reduced reference (V_RT = 117 mV), which is
 that test. On the legs the forced pulse rose 4.10 ns and fell 4.24 ns after the clock, so it is 140 ps longer than
 a period. The sc_settle figures are the slower of the low and high MIM densities at ss, 1.62 V, -40 C.
 
-Four figures miss on the extracted core and stand on the pending list with their figures. The RC test's summed
-count runs +2 at tt and ss_cold and +3 at ff_hot above its prediction, where the schematic gave 0 at tt and ff_hot
-after the leg compensation, because each ramp crosses zero 1.07 to 1.24 cycles later than R_pre,path C_int
-predicts on the drawn core. That row was met before the core was drawn, so it is a regression. The R-DAC skew read
-as charge is 27 to 34 ps at tt, 12 to 20 ps at ss_cold and 51 to 59 ps at ff_hot under mismatch, while the DAC edges
-on the legs match within 6 ps and the schematic read under 5 ps. The drawn legs therefore add a charge at every
-change of the bit, and it grows with temperature. The CT OTA's unity-gain frequency is 98 MHz at tt and 77 MHz at
-ff_hot, under its 100 MHz block target, while the loop's phase margins hold. The CT common-mode phase margin is met
-with 1.2 deg to spare at ss_cold, and it misses (54.4 deg) at one crossed corner.
+Four figures missed on the extracted core in that run: the RC test (+2 at tt and ss_cold, +3 at ff_hot, each ramp
+about a cycle late), the R-DAC skew read as charge (up to 59 ps at ff_hot), the CT OTA's unity-gain frequency
+(77 MHz at ff_hot) and, at one crossed corner, the CT common-mode margin.
+
+### After that run
+
+The blocks below were changed after the CI run of f140101 to mend those misses and the misses at the crossed
+corners, and three block benches were added. Their figures come from `signoff sim` runs of this tree, one bench at
+one corner, on the extracted CT integrator, and the next CI run replaces them.
+
+| Change | Row | Before (tt / ss_cold / ff_hot) | After (tt / ss_cold / ff_hot) |
+|---|---|---|---|
+| Leg and R-DAC wiring kept 8 um from the signal nets | rdac_skew (ps, nominal) | 27 to 34 / 12 to 20 / 51 to 59 (samples) | -5.5 / -13.2 / +4.0 |
+| 24 fF across each R_pre (C27, C28) | testmode (codes) | +2 / +2 / +3 | 0 / 0 / +1 (samples at tt 0, 0, 0) |
+| CT OTA: 0.55 pF Miller capacitors, 1.3 kOhm zero resistor, split CMFB tail with a lead capacitor | ct_ota_ugf (MHz) | 98 / 123 / 77 | 135 / 170 / 108 |
+| same | ct_pm_dm / ct_pm_cm (deg) | 71.2 / 70.6 / 73.6 and 59.6 / 56.2 / 62.3 | 69.6 / 69.9 / 73.3 and 70.3 / 66.0 / 75.1 |
+| t_d from two poly-R and MIM RC stages | clock_retiming_delay (ns) | 3.02 / 3.88 / 2.56 | 2.93 / 3.12 / 3.48 |
+| SC OTA cascodes at L = 0.75 um | sc_ota_gain (dB) | 74.8 / 74.3 / 72.0 | 77.6 / 77.2 / 74.3 |
+| same | sc_settle, sc_settle_fine (ns, ss_cold) | 3.79, 7.46 | 4.21, 5.72 |
+| new bench | ct_swing (V, at least 0.65) | | 1.415 / 1.180 / 1.397 |
+| new bench | sc_swing (V, at least 0.6) | | 0.905 / 0.885 / 0.840 |
+| new bench | ct_switch_resistance (% of R, at most 0.2) | | 0.218 / 1.118 / 0.131 (pending) |
+
+The ct_ota_ugf and ct_pm figures at tt and ff_hot come from the resized OTA before the R_pre capacitors were added,
+and those at ss_cold from this tree.
+The switch row misses at tt and ss_cold, where the R-DAC leg switches near mid-rail (1146 Ohm at 0.84 V, ss_cold)
+and the input and S_pre switches (about 900 Ohm) are too weak at 1.62 V and -40 C. The transmission gates have not
+been resized, and the row is on the pending list. The CT OTA's output common mode sits 11 to 28 mV under VCM since
+its CMFB gain was halved.
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI (`make crossed`, on the circuits of commit f140101) at the crossings that the
-specification's ranges allow, on the extracted CT integrator and the schematics of the other cells. The locked
-corners stay as they are, and what missed is on the pending list.
+Each block's shortest bench was run once outside CI (`make crossed`) at the crossings that the specification's
+ranges allow, on the extracted CT integrator and the schematics of the other cells. The locked corners stay as they
+are. The first pass, on the circuits of commit f140101, found four misses:
 
 | Corner | ct_ac PM DM / CM (deg) | CT OTA gain (dB) / UGF (MHz) | sc_ac gain (dB) / PM (deg) | Comparator decision at 1 mV (ns) | Non-overlap (ns) / phi2 (ns) / t_d (ns) | rdac_skew (ps) |
 |---|---|---|---|---|---|---|
@@ -98,12 +118,31 @@ corners stay as they are, and what missed is on the pending list.
 | ss, 1.62 V, -40 C, high R and C | 79.3 / 64.3 | 76.9 / 108 | 74.3 / 84.8 | 1.01 | 0.71 / 11.61 / 3.88 | not run |
 | ff, 1.98 V, 125 C, low R and C | 66.6 / 54.4 | 73.5 / 90 | 72.0 / 77.0 | 0.51 | 0.38 / 12.06 / 2.56 | not run |
 
-Four blocks miss a target there. The CT common-mode phase margin falls to 54.4 deg at ff, 1.98 V, 125 C with low
-R and C, under the specification's 55 deg. The clock generator's retiming delay falls to 1.86 ns at ff, 1.98 V, -40 C,
-under its 2 to 5 ns target, although the comparator decides in 0.48 ns there and the retiming still follows it. The SC OTA's gain is 68.2 dB at ss, 1.62 V, 125 C,
-under its 70 dB target. The R-DAC skew read as charge is 100 ps at ss, 1.62 V, 125 C, which is the hot trend of
-the locked corners (see Results). The CT OTA's unity-gain frequency stays under its 100 MHz target at every hot
-crossing, as it does at ff_hot. The skew bench ran at ss_hot only, because its eight runs cost about 80 minutes.
+The CT common-mode margin fell to 54.4 deg at ff, 1.98 V, 125 C with low R and C, the retiming delay to 1.86 ns at
+ff, 1.98 V, -40 C, and the SC OTA's gain to 68.2 dB at ss, 1.62 V, 125 C. The skew read 100 ps at ss, 1.62 V,
+125 C, and the CT OTA's unity-gain frequency stayed under 100 MHz at every hot crossing.
+
+Each of those blocks was mended (design failures, "Retiming delay over the crossed corners", "SC OTA gain at the
+hot, slow crossing", "CT OTA unity-gain frequency at the hot corners" and "Skew as charge on the extracted core"),
+and the benches were run again at the crossings with `signoff sim`:
+
+| Corner | ct_ac PM DM / CM (deg), UGF (MHz) | sc_ac gain (dB) / PM (deg) | t_d (ns) |
+|---|---|---|---|
+| ss, 1.62 V, 125 C | 69.3 / 74.1, 107.7 | 71.0 / 76.3 | 3.07 |
+| ff, 1.98 V, -40 C | not rerun | 79.6 / 63.0 | 2.81 |
+| sf, 1.8 V, -40 C | not rerun | 78.8 / 64.0 | 3.46 |
+| sf, 1.8 V, 125 C | 68.5 / 73.8, 110.0 | 73.0 / 71.0 | 3.18 |
+| fs, 1.8 V, -40 C | not rerun | 80.2 / 65.6 | 2.78 |
+| fs, 1.8 V, 125 C | 68.2 / 70.6, 108.7 | 74.0 / 71.2 | 2.53 |
+| ss, 1.62 V, -40 C, high R and C | not rerun | 77.2 / 72.1 | 4.82 |
+| ff, 1.98 V, 125 C, low R and C | 63.4 / 65.9, 117.8 | 74.3 / 67.3 | 2.14 |
+
+Every figure there meets its row. The ct_ac figures come from the resized OTA before the 24 fF R_pre capacitors
+were added, and the CT OTA's cold crossings were not rerun, since its margins and bandwidth grow at the cold end.
+The two crossings that missed and that the kit's corners can express are now rows of the sign-off:
+clock_retiming_delay_cold (ff, 1.98 V, -40 C, through ff_hot with `at = {temp = -40}`) and sc_ota_gain_hot (ss,
+1.62 V, 125 C, through ss_cold with `at = {temp = 125}`). The skew bench has not been run at the crossings since
+its mend, and that stays on the pending list.
 
 ## Sign-off
 
@@ -140,10 +179,14 @@ the top level joins, so that ct_ac breaks the loops of the drawn cell itself.
 
 ![CT integrator layout](doc/ct_integrator_layout.png)
 
-The cell is 226.8 um by 469.5 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 192
-devices and 30 ports (`signoff run signoff/ct_integrator.toml` in the CI run of commit f140101). Extraction is capacitance only. The extracted
-wiring adds about 230 fF to each virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF
-across each 10.7 fF C_g.
+The leg columns and the R-DAC chains' joints keep 8 um from the OTA's inner nets, the virtual grounds and the CMFB
+sense, because closer wiring read as R-DAC skew (design failures, "Skew as charge on the extracted core"). A 24 fF
+MIM across each R_pre (C27, C28) supplies the charge of the drawn R_pre line during the precharge of the RC test.
+
+The cell is 271.9 um by 497.8 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 197
+devices and 30 ports (`signoff run signoff/ct_integrator.toml --only drc,lvs` on this tree). Extraction is
+capacitance only. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
+virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF across each 10.7 fF C_g.
 
 ## Benches
 
@@ -155,11 +198,14 @@ integrator with the schematics of the other cells.
 |---|---|---|---|---|
 | ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 240 to 350 s |
 | ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | about 10 s |
-| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain | | 1 to 2 s |
+| ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 100 to 120 s (signoff sim) |
+| ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | about 80 s (signoff sim) |
+| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain, sc_ota_gain_hot | | 1 to 2 s |
 | sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 322 s |
+| sc_swing | SC integrator with clock_gen, comparator and C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | about 7 min (signoff sim, loaded machine) |
 | comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 125 to 145 s |
 | comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | about 10 s |
-| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay | 8 | 84 to 87 s |
+| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay, clock_retiming_delay_cold | 8 | 84 to 87 s |
 | rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | about 700 s |
 | impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 876 s |
 | conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 1385 to 1617 s |
@@ -167,20 +213,28 @@ integrator with the schematics of the other cells.
 | testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 2099 to 2327 s |
 
 The times are the wall time of one run in the CI run of commit f140101, on the 8-core design machine with seven
-other runs beside it, which is how `signoff run` loads the machine. That run held 110 runs and 10.9 hours of run time
-(`python3 -m olesig.runtimes`, which `.ci/run` prints), and `.ci/run` took 5131 s. Its longest run was the RC test at
-ff_hot (2327 s), and every conversion and RC-test run took longer than the 25 minutes that a run may take. The
-skew bench's mismatch samples at ss_cold and ff_hot, which that run did not yet hold, add six runs of about 700 s.
-The sign-off is therefore still about twice its 6-hour budget, and the pending row ci_time stands.
+other runs beside it, which is how `signoff run` loads the machine, except where a row names a `signoff sim` run.
+That run held 110 runs and 10.9 hours of run time (`python3 -m olesig.runtimes`, which `.ci/run` prints), and its
+longest run was the RC test at ff_hot (2327 s).
 
-Drawing the core made each whole-modulator cycle about 1.8 times dearer, since the extracted netlist adds about 3,500
-fF of wiring in 1,600 capacitors. The cuts made on the schematic were a relative tolerance of 2e-3 in the conversion
-deck (its count of wrong decisions stayed 0), the start-up run cut from 6 to 3 us, the run-mode hold cut from 64 to
-32 cycles, and the skew bench's patterns cut from 32 to 16 cycles. Device bypass and a higher truncation tolerance
-(xtrtol) were tried and rejected, because they moved the RC test's ramp or made the retiming flop lose decisions
-(design failures, "Truncation tolerance held at 1" and "Device bypass and the RC test"). `make timing` gave 2.53
-CPU seconds a cycle for 100 cycles of the conversion deck on the schematic core, alone, on commit 0fc8573 before
-the core was drawn. It was not rerun on the extracted core.
+Since then every deck that lacked it runs on KLU, which gives the same figures as ngspice's default solver and
+halves the runs with short steps (the skew bench took 590 s against 1133 s and ct_ac 568 s against 1050 s side by
+side), the RC test also takes the conversion deck's relative tolerance of 2e-3, and the two configurations run one
+after the other instead of putting eleven runs on eight cores. A truncation tolerance of 2 cut a conversion run by
+11 % but moved the DAC edge by up to 0.12 ns, so it was not kept (design failures, "Run time of the sign-off").
+The pending row ci_time holds the latest CI run's sum of run times and its longest run, and it stands until the sum
+is under 6 hours and no run takes over 25 minutes.
+
+The extracted netlist adds about 3,500 fF of wiring in 1,600 capacitors and splits each multi-finger device into its
+fingers (238 transistors against 118). On the first 40 cycles of the conversion deck at tt it took 159 s of
+analysis against 141 s with the schematic core, of which about three quarters is device evaluation, with 150
+accepted and 50 rejected time points a cycle, most of them within 5 ns after each clock edge. The cuts made on the schematic were a
+relative tolerance of 2e-3 in the conversion deck (its count of wrong decisions stayed 0), the start-up run cut from
+6 to 3 us, the run-mode hold cut from 64 to 32 cycles, and the skew bench's patterns cut from 32 to 16 cycles.
+Device bypass and a truncation tolerance of 3 or 7 were tried and rejected, because they moved the RC test's ramp
+or made the retiming flop lose decisions (design failures, "Truncation tolerance held at 1" and "Device bypass and
+the RC test"). `make timing` gave 2.53 CPU seconds a cycle for 100 cycles of the conversion deck on the schematic
+core, alone, on commit 0fc8573 before the core was drawn. It was not rerun on the extracted core.
 
 ## Layout of the repository
 
