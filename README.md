@@ -78,24 +78,34 @@ about a cycle late), the R-DAC skew read as charge (up to 59 ps at ff_hot), the 
 ### After that run
 
 The blocks below were changed after the CI run of f140101 to mend those misses and the misses at the crossed
-corners, and three block benches were added. Their figures come from `signoff sim` runs of this tree, one bench at
-one corner, on the extracted CT integrator, and the next CI run replaces them.
+corners, and three block benches were added. The "After" column comes from the whole `signoff run` of `.ci/run` on
+commit 22e4349 in a fresh clone, on the extracted CT integrator. The comparator, clock phase and comparator offset rows gave
+the figures of the table above. Both configurations ended SIGNOFF OPEN, with only pending rows open.
 
 | Change | Row | Before (tt / ss_cold / ff_hot) | After (tt / ss_cold / ff_hot) |
 |---|---|---|---|
-| Leg and R-DAC wiring kept 8 um from the signal nets | rdac_skew (ps, nominal) | 27 to 34 / 12 to 20 / 51 to 59 (samples) | -5.5 / -13.2 / +4.0 |
-| 24 fF across each R_pre (C27, C28) | testmode (codes) | +2 / +2 / +3 | 0 / 0 / +1 (samples at tt 0, 0, 0) |
-| CT OTA: 0.55 pF Miller capacitors, 1.3 kOhm zero resistor, split CMFB tail with a lead capacitor | ct_ota_ugf (MHz) | 98 / 123 / 77 | 135 / 170 / 108 |
-| same | ct_pm_dm / ct_pm_cm (deg) | 71.2 / 70.6 / 73.6 and 59.6 / 56.2 / 62.3 | 69.6 / 69.9 / 73.3 and 70.3 / 66.0 / 75.1 |
-| t_d from two poly-R and MIM RC stages | clock_retiming_delay (ns) | 3.02 / 3.88 / 2.56 | 2.93 / 3.12 / 3.48 |
-| SC OTA cascodes at L = 0.75 um | sc_ota_gain (dB) | 74.8 / 74.3 / 72.0 | 77.6 / 77.2 / 74.3 |
+| Leg and R-DAC wiring kept 8 um from the signal nets | rdac_skew (ps, 3 samples a corner) | 27 to 34 / 12 to 20 / 51 to 59 | -4.1 to -0.9 / -15.2 to +1.5 / +18.4 to +18.7 |
+| same | rdac_wander (ps rms) | at most 1.3 | at most 0.92 |
+| 24 fF across each R_pre (C27, C28) | testmode (codes) | +2 / +2 / +3, samples +2, +2, +2 | 0 / 0 / +1, samples 0, 0, 0 |
+| CT OTA: 0.55 pF Miller capacitors, 1.3 kOhm zero resistor, split CMFB tail with a lead capacitor | ct_ota_ugf (MHz) | 98 / 123 / 77 | 133.7 / 170.1 / 107.2 |
+| same | ct_pm_dm (deg) | 71.2 / 70.6 / 73.6 | 69.3 / 69.9 / 73.1 |
+| same | ct_pm_cm (deg) | 59.6 / 56.2 / 62.3 | 70.7 / 66.0 / 75.4 |
+| same | impulse (% of V_RT, tt) | 2.84 | 1.53 |
+| t_d from two poly-R and MIM RC stages | clock_retiming_delay (ns) | 3.02 / 3.88 / 2.56 | 2.93 / 3.12 / 3.48, and 3.55 at ff, 1.98 V, -40 C |
+| SC OTA cascodes at L = 0.75 um | sc_ota_gain (dB) | 74.8 / 74.3 / 72.0 | 77.6 / 77.2 / 74.3, and 71.0 at ss, 1.62 V, 125 C |
+| same | sc_pm (deg) | 78.3 / 81.3 / 80.3 | 67.7 / 67.8 / 71.6 |
 | same | sc_settle, sc_settle_fine (ns, ss_cold) | 3.79, 7.46 | 4.21, 5.72 |
-| new bench | ct_swing (V, at least 0.65) | | 1.415 / 1.180 / 1.397 |
-| new bench | sc_swing (V, at least 0.6) | | 0.905 / 0.885 / 0.840 |
-| new bench | ct_switch_resistance (% of R, at most 0.2) | | 0.218 / 1.118 / 0.131 (pending) |
+| all of the above | conversion (% FS at -0.5, 0, +0.5) | +1, 0, -1 / +1, 0, -1 / 0, 0, 0 | 0, 0, -1 / +1, 0, 0 / 0, 0, 0 |
+| ct_offset starts from a power-up transient, not an operating point | ct_offset (mV, 30 samples at tt) | sigma 1.09, -3.26 to 1.71 | sigma 1.09, -1.93 to 1.52 |
+| new bench | ct_swing (V, at least 0.65) | | 1.422 / 1.214 / 1.399 |
+| new bench | sc_swing (V, at least 0.6) | | 0.900 / 0.877 / 0.841 |
+| new bench | ct_switch_resistance (% of R, at most 0.2) | | 0.218 / 1.119 / 0.131 (pending) |
 
-The ct_ota_ugf and ct_pm figures at tt and ff_hot come from the resized OTA before the R_pre capacitors were added,
-and those at ss_cold from this tree.
+Power is 2.31 mW and start-up takes 1.25 / 1.30 / 1.17 us, and no conversion run had a wrong decision. The R-DAC
+edge now comes 3.46 to 3.60 ns after the clock in closed loop at tt, 3.87 to 4.06 ns at ss_cold and 3.86 to 4.02 ns
+at ff_hot. The RC test's ramp crosses zero 0.36 cycle late at ss_cold and 0.40 and 1.30 cycles early at tt and
+ff_hot (ramp_error_cycles), and its counts stay within one code.
+
 The switch row misses at tt and ss_cold, where the R-DAC leg switches near mid-rail (1146 Ohm at 0.84 V, ss_cold)
 and the input and S_pre switches (about 900 Ohm) are too weak at 1.62 V and -40 C. The transmission gates have not
 been resized, and the row is on the pending list. The CT OTA's output common mode sits 11 to 28 mV under VCM since
@@ -126,23 +136,23 @@ Each of those blocks was mended (design failures, "Retiming delay over the cross
 hot, slow crossing", "CT OTA unity-gain frequency at the hot corners" and "Skew as charge on the extracted core"),
 and the benches were run again at the crossings with `signoff sim`:
 
-| Corner | ct_ac PM DM / CM (deg), UGF (MHz) | sc_ac gain (dB) / PM (deg) | t_d (ns) |
-|---|---|---|---|
-| ss, 1.62 V, 125 C | 69.3 / 74.1, 107.7 | 71.0 / 76.3 | 3.07 |
-| ff, 1.98 V, -40 C | not rerun | 79.6 / 63.0 | 2.81 |
-| sf, 1.8 V, -40 C | not rerun | 78.8 / 64.0 | 3.46 |
-| sf, 1.8 V, 125 C | 68.5 / 73.8, 110.0 | 73.0 / 71.0 | 3.18 |
-| fs, 1.8 V, -40 C | not rerun | 80.2 / 65.6 | 2.78 |
-| fs, 1.8 V, 125 C | 68.2 / 70.6, 108.7 | 74.0 / 71.2 | 2.53 |
-| ss, 1.62 V, -40 C, high R and C | not rerun | 77.2 / 72.1 | 4.82 |
-| ff, 1.98 V, 125 C, low R and C | 63.4 / 65.9, 117.8 | 74.3 / 67.3 | 2.14 |
+| Corner | ct_ac PM DM / CM (deg), UGF (MHz) | sc_ac gain (dB) / PM (deg) | t_d (ns) | rdac_skew (ps) / wander (ps) |
+|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 69.3 / 74.1, 107.7 | 71.0 / 76.3 | 3.07 | -7.7 / 0.17 |
+| ff, 1.98 V, -40 C | not rerun | 79.6 / 63.0 | 2.81 | -4.6 / 0.21 |
+| sf, 1.8 V, -40 C | not rerun | 78.8 / 64.0 | 3.46 | -4.5 / 0.61 |
+| sf, 1.8 V, 125 C | 68.5 / 73.8, 110.0 | 73.0 / 71.0 | 3.18 | -5.2 / 0.16 |
+| fs, 1.8 V, -40 C | not rerun | 80.2 / 65.6 | 2.78 | +4.7 / 1.78 |
+| fs, 1.8 V, 125 C | 68.2 / 70.6, 108.7 | 74.0 / 71.2 | 2.53 | -10.2 / 0.11 |
+| ss, 1.62 V, -40 C, high R and C | not rerun | 77.2 / 72.1 | 4.82 | +36.4 / 0.11 |
+| ff, 1.98 V, 125 C, low R and C | 63.4 / 65.9, 117.8 | 74.3 / 67.3 | 2.14 | -8.7 / 0.21 |
 
-Every figure there meets its row. The ct_ac figures come from the resized OTA before the 24 fF R_pre capacitors
-were added, and the CT OTA's cold crossings were not rerun, since its margins and bandwidth grow at the cold end.
-The two crossings that missed and that the kit's corners can express are now rows of the sign-off:
-clock_retiming_delay_cold (ff, 1.98 V, -40 C, through ff_hot with `at = {temp = -40}`) and sc_ota_gain_hot (ss,
-1.62 V, 125 C, through ss_cold with `at = {temp = 125}`). The skew bench has not been run at the crossings since
-its mend, and that stays on the pending list.
+Every figure there meets its row. The skew is closest to its limit at ss, 1.62 V, -40 C with high R and C (36.4 ps
+against 40 ps). The ct_ac figures come from the resized OTA before the 24 fF R_pre capacitors were added, and the
+CT OTA's cold crossings were not rerun, since its margins and bandwidth grow at the cold end. The skew figures come
+from the nominal netlist of commit 22e4349, without mismatch samples. The two crossings that missed and that the
+kit's corners can express are now rows of the sign-off: clock_retiming_delay_cold (ff, 1.98 V, -40 C, through
+ff_hot with `at = {temp = -40}`) and sc_ota_gain_hot (ss, 1.62 V, 125 C, through ss_cold with `at = {temp = 125}`).
 
 ## Sign-off
 
@@ -196,34 +206,36 @@ integrator with the schematics of the other cells.
 
 | Bench | What it simulates | Rows | Clock cycles | Time of one run in CI |
 |---|---|---|---|---|
-| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 240 to 350 s |
-| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | about 10 s |
-| ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 100 to 120 s (signoff sim) |
-| ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | about 80 s (signoff sim) |
+| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 182 to 404 s |
+| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | 14 to 36 s |
+| ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 170 to 179 s |
+| ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | 129 to 221 s |
 | sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain, sc_ota_gain_hot | | 1 to 2 s |
-| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 322 s |
-| sc_swing | SC integrator with clock_gen, comparator and C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | about 7 min (signoff sim, loaded machine) |
-| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 125 to 145 s |
-| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | about 10 s |
-| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay, clock_retiming_delay_cold | 8 | 84 to 87 s |
-| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | about 700 s |
-| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 876 s |
-| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 1385 to 1617 s |
-| startup | Whole modulator from a 1 us supply ramp | startup | 76 | 480 to 524 s |
-| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 2099 to 2327 s |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 327 s |
+| sc_swing | SC integrator with clock_gen, comparator and C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | 449 to 564 s |
+| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 126 to 194 s |
+| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | 8 to 30 s |
+| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay, clock_retiming_delay_cold | 8 | 73 to 82 s |
+| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | 516 to 743 s |
+| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 875 s |
+| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 1444 to 1676 s |
+| startup | Whole modulator from a 1 us supply ramp | startup | 76 | 533 to 570 s |
+| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 1090 to 1605 s |
 
-The times are the wall time of one run in the CI run of commit f140101, on the 8-core design machine with seven
-other runs beside it, which is how `signoff run` loads the machine, except where a row names a `signoff sim` run.
-That run held 110 runs and 10.9 hours of run time (`python3 -m olesig.runtimes`, which `.ci/run` prints), and its
-longest run was the RC test at ff_hot (2327 s).
+The times are the wall time of one run in the CI run of commit 22e4349, on the 8-core design machine with seven
+other runs beside it, which is how `signoff run` loads the machine. That run held 127 runs and 11.75 hours of run
+time (`python3 -m olesig.runtimes`, which `.ci/run` prints), its longest run was a conversion mismatch sample
+(1676 s), and `.ci/run` took 5706 s. Nine conversion runs and three RC-test runs took longer than the 25 minutes that a
+run may take, so the sign-off is about twice its 6-hour budget and the pending row ci_time stands. The CI run of
+commit f140101 had held 110 runs and 10.9 hours, with its RC-test runs at 2099 to 2327 s.
 
 Since then every deck that lacked it runs on KLU, which gives the same figures as ngspice's default solver and
 halves the runs with short steps (the skew bench took 590 s against 1133 s and ct_ac 568 s against 1050 s side by
 side), the RC test also takes the conversion deck's relative tolerance of 2e-3, and the two configurations run one
 after the other instead of putting eleven runs on eight cores. A truncation tolerance of 2 cut a conversion run by
 11 % but moved the DAC edge by up to 0.12 ns, so it was not kept (design failures, "Run time of the sign-off").
-The pending row ci_time holds the latest CI run's sum of run times and its longest run, and it stands until the sum
-is under 6 hours and no run takes over 25 minutes.
+The RC-test runs fell to 1090 to 1605 s, while the sum grew by the 17 runs of the new block benches and the skew's
+mismatch samples at ss_cold and ff_hot.
 
 The extracted netlist adds about 3,500 fF of wiring in 1,600 capacitors and splits each multi-finger device into its
 fingers (238 transistors against 118). On the first 40 cycles of the conversion deck at tt it took 159 s of
