@@ -139,18 +139,18 @@ and the benches were run again at the crossings with `signoff sim`:
 | Corner | ct_ac PM DM / CM (deg), UGF (MHz) | sc_ac gain (dB) / PM (deg) | t_d (ns) | rdac_skew (ps) / wander (ps) |
 |---|---|---|---|---|
 | ss, 1.62 V, 125 C | 69.3 / 74.1, 107.7 | 71.0 / 76.3 | 3.07 | -7.7 / 0.17 |
-| ff, 1.98 V, -40 C | not rerun | 79.6 / 63.0 | 2.81 | -4.6 / 0.21 |
-| sf, 1.8 V, -40 C | not rerun | 78.8 / 64.0 | 3.46 | -4.5 / 0.61 |
+| ff, 1.98 V, -40 C | 70.0 / 68.0, 163.9 | 79.6 / 63.0 | 2.81 | -4.6 / 0.21 |
+| sf, 1.8 V, -40 C | 71.0 / 70.8, 164.1 | 78.8 / 64.0 | 3.46 | -4.5 / 0.61 |
 | sf, 1.8 V, 125 C | 68.5 / 73.8, 110.0 | 73.0 / 71.0 | 3.18 | -5.2 / 0.16 |
-| fs, 1.8 V, -40 C | not rerun | 80.2 / 65.6 | 2.78 | +4.7 / 1.78 |
+| fs, 1.8 V, -40 C | 70.5 / 67.1, 157.6 | 80.2 / 65.6 | 2.78 | +4.7 / 1.78 |
 | fs, 1.8 V, 125 C | 68.2 / 70.6, 108.7 | 74.0 / 71.2 | 2.53 | -10.2 / 0.11 |
-| ss, 1.62 V, -40 C, high R and C | not rerun | 77.2 / 72.1 | 4.82 | +36.4 / 0.11 |
+| ss, 1.62 V, -40 C, high R and C | 81.0 / 75.2, 177.0 | 77.2 / 72.1 | 4.82 | +36.4 / 0.11 |
 | ff, 1.98 V, 125 C, low R and C | 63.4 / 65.9, 117.8 | 74.3 / 67.3 | 2.14 | -8.7 / 0.21 |
 
 Every figure there meets its row. The skew is closest to its limit at ss, 1.62 V, -40 C with high R and C (36.4 ps
-against 40 ps). The ct_ac figures come from the resized OTA before the 24 fF R_pre capacitors were added, and the
-CT OTA's cold crossings were not rerun, since its margins and bandwidth grow at the cold end. The skew figures come
-from the nominal netlist of commit 22e4349, without mismatch samples. The two crossings that missed and that the
+against 40 ps). The ct_ac figures at the hot crossings come from the resized OTA before the 24 fF R_pre capacitors were
+added, and those at the cold crossings from commit 811c612. The skew figures come from the nominal netlist of
+commit 22e4349, without mismatch samples. The two crossings that missed and that the
 kit's corners can express are now rows of the sign-off: clock_retiming_delay_cold (ff, 1.98 V, -40 C, through
 ff_hot with `at = {temp = -40}`) and sc_ota_gain_hot (ss, 1.62 V, 125 C, through ss_cold with `at = {temp = 125}`).
 
