@@ -286,7 +286,7 @@ def main(argv=None):
         data = waves.read_wrdata(folder / "testmode.txt", ("clk", "rst_n", "done", "dacon", "y1"))
         edge = ramp_edge_delay(data, vdd)
         predicted = predicted_sum(V_TEST, V_RT, r_pre_path, c_int, edge)
-        ramp_error = max(ramp_errors(data, vdd, V_TEST * r_pre_path * c_int / V_RT), key=abs)
+        errors = ramp_errors(data, vdd, V_TEST * r_pre_path * c_int / V_RT)
     except (KeyError, ValueError, TestModeError, OSError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
@@ -296,7 +296,11 @@ def main(argv=None):
     print(f"r_pre_path_kohm = {r_pre_path / 1e3:.6g}")
     print(f"c_int_pf = {c_int * 1e12:.6g}")
     print(f"edge_delay_ns = {edge * 1e9:.4g}")
-    print(f"ramp_error_cycles = {ramp_error:.4f}")
+    # An offset moves the two ramps apart and cancels in the summed count, so the mean is the figure to read
+    print(f"ramp_error_cycles = {max(errors, key=abs):.4f}")
+    print(f"ramp_error_first_cycles = {errors[0]:.4f}")
+    print(f"ramp_error_second_cycles = {errors[1]:.4f}")
+    print(f"ramp_error_mean_cycles = {(errors[0] + errors[1]) / 2:.4f}")
     return 0
 
 

@@ -103,8 +103,13 @@ the figures of the table above. Both configurations ended SIGNOFF OPEN, with onl
 
 Power is 2.31 mW and start-up takes 1.25 / 1.30 / 1.17 us, and no conversion run had a wrong decision. The R-DAC
 edge now comes 3.46 to 3.60 ns after the clock in closed loop at tt, 3.87 to 4.06 ns at ss_cold and 3.86 to 4.02 ns
-at ff_hot. The RC test's ramp crosses zero 0.36 cycle late at ss_cold and 0.40 and 1.30 cycles early at tt and
-ff_hot (ramp_error_cycles), and its counts stay within one code.
+at ff_hot. The RC test's counts stay within one code. Its two ramps cross zero 0.40 cycle early and 0.06 cycle
+late at tt, 0.36 and 0.21 cycle late at ss_cold, and 0.15 cycle late and 1.30 cycles early at ff_hot (read from the
+records of the same run). An offset in the CT integrator speeds one ramp and slows the other by the same amount,
+which cancels in the summed count, so the mean of the two (-0.17, +0.28 and -0.57 cycle) is what the count sees. At
+ff_hot the first ramp crossed zero 0.03 cycle after a sample, inside the offset of the comparator's path, so that
+ramp counted one code late and the sum reads +1 while the mean is early. The bench prints both ramps and their mean
+(ramp_error_first_cycles, ramp_error_second_cycles, ramp_error_mean_cycles) beside the worst (ramp_error_cycles).
 
 The switch row misses at tt and ss_cold, where the R-DAC leg switches near mid-rail (1146 Ohm at 0.84 V, ss_cold)
 and the input and S_pre switches (about 900 Ohm) are too weak at 1.62 V and -40 C. The transmission gates have not
