@@ -255,3 +255,11 @@ Run time of the sign-off
    (xtrtol) cut a conversion run at ss_cold by 11 % with no wrong decision, but it moved the DAC edge by up to
    0.12 ns, so the truncation tolerance stays at 1. The two sign-off configurations ran side by side and put eleven
    runs on eight cores, so they now run one after the other.
+
+Where the whole-modulator step goes
+   A conversion run at tt, vin = 0, cut to 80 cycles, takes 149 accepted and 51 rejected time points a cycle, with
+   4.8 Newton iterations a point and three quarters of the time in device evaluation. An iteration limit of 40 in
+   place of 10 (itl4) gave exactly the same points and iterations, so every rejected step comes from the truncation
+   test and none from Newton's limit. Gear integration took 44 % more points for the same bits. Device bypass cut the
+   run by about a fifth with the same points, but it shifted the idle pattern at zero input by one cycle (34 of 80
+   bits differ from the run without it), which confirms that it changes the trajectory, so it stays off.
