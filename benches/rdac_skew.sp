@@ -1,7 +1,8 @@
 R-DAC skew bench: forced 1100 and 1010 through the retiming driver and the R-DAC into y1 at full reference
 * Cycle k starts at 5 ns + k * 25 ns. Cycles 0 and 1 hold the reset state (S_pre closed, legs on VTP and VTN),
-* cycles 2 and 3 put a forced 0 on the DAC, 4 to 19 repeat 1100 and 20 to 35 repeat 1010. The SC stage passes
-* c1 y1 to the comparator, so the comparator decides on the signal while the mux forces the bit.
+* cycles 2 and 3 put a forced 0 on the DAC, 4 to 19 repeat 1100, cycle 20 is a 1, 21 to 34 repeat 1010 and
+* cycle 35 holds the 0 of cycle 34. The SC stage passes y1 to the comparator, so the comparator decides on the
+* signal while the mux forces the bit.
 
 * supply, references, common mode and input, each with its source impedance
 vdd vdd_source 0 {vdd}
@@ -42,11 +43,10 @@ rtrim1 high_source trim1 1k
 rtrim0 high_source trim0 1k
 vforce_bit force_bit_source 0 pwl(0 0 105.4n 0 105.55n {vdd} 155.4n {vdd} 155.55n 0 205.4n 0 205.55n {vdd}
 + 255.4n {vdd} 255.55n 0 305.4n 0 305.55n {vdd} 355.4n {vdd} 355.55n 0 405.4n 0 405.55n {vdd}
-+ 455.4n {vdd} 455.55n 0 505.4n 0 505.55n {vdd} 530.4n {vdd} 530.55n 0 555.4n 0 555.55n {vdd}
-+ 580.4n {vdd} 580.55n 0 605.4n 0 605.55n {vdd} 630.4n {vdd} 630.55n 0 655.4n 0 655.55n {vdd}
-+ 680.4n {vdd} 680.55n 0 705.4n 0 705.55n {vdd} 730.4n {vdd} 730.55n 0 755.4n 0 755.55n {vdd}
-+ 780.4n {vdd} 780.55n 0 805.4n 0 805.55n {vdd} 830.4n {vdd} 830.55n 0 855.4n 0 855.55n {vdd}
-+ 880.4n {vdd} 880.55n 0)
++ 455.4n {vdd} 455.55n 0 505.4n 0 505.55n {vdd} 555.4n {vdd} 555.55n 0 580.4n 0 580.55n {vdd}
++ 605.4n {vdd} 605.55n 0 630.4n 0 630.55n {vdd} 655.4n {vdd} 655.55n 0 680.4n 0 680.55n {vdd}
++ 705.4n {vdd} 705.55n 0 730.4n 0 730.55n {vdd} 755.4n {vdd} 755.55n 0 780.4n 0 780.55n {vdd}
++ 805.4n {vdd} 805.55n 0 830.4n 0 830.55n {vdd} 855.4n {vdd} 855.55n 0)
 rforce_bit force_bit_source force_bit 1k
 vrdac_en rdac_en_source 0 pwl(0 0 55.4n 0 55.55n {vdd})
 rrdac_en rdac_en_source rdac_en 1k

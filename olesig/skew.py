@@ -1,8 +1,8 @@
 """Figures of the rdac_skew bench: the R-DAC's skew between its two directions, as charge, and its edge wander.
 
-Both patterns hold as many ones as zeros, so y1 comes back to the same value over each 16-cycle window unless a
-0-to-1 change of the bit moves a different charge from a 1-to-0 change. 1010 has four more pairs of changes than
-1100, and the difference of the two windows, divided by the DAC's own slope of y1, gives the skew in seconds.
+Each window holds as many ones as zeros, so y1 comes back to the same value over it unless a 0-to-1 change of
+the bit moves a different charge from a 1-to-0 change. The 1010 window has four more pairs of changes than the
+1100 window, and the difference of the two, divided by the DAC's own slope of y1, gives the skew in seconds.
 """
 
 import sys
@@ -17,9 +17,13 @@ COLUMNS = ("clk", "bit", "y1", "leg")
 # Cycle plan of the deck
 RESET_CYCLES = 2
 ZERO_CYCLES = 2
-PATTERN_CYCLES = 16
-PATTERNS = ((1, 1, 0, 0), (1, 0))
 FIRST_PATTERN = RESET_CYCLES + ZERO_CYCLES
+SEGMENTS = ((1, 1, 0, 0) * 4, (1,), (1, 0) * 7, (0,))
+
+# Windows as (first, last) cycles. Both ends sit on a bit that has held for a whole cycle, since y1 still
+# carries the DAC line's settling tail 8 ns after a change. The lone 1 ahead of 1010 keeps that window's ones
+# and zeros equal. Both windows are 16 cycles long, so the drift from unequal slopes for a 1 and a 0 cancels.
+WINDOWS = ((FIRST_PATTERN - 1, FIRST_PATTERN + 15), (FIRST_PATTERN + 15, FIRST_PATTERN + 31))
 
 # y1 is read just before the SC stage opens its sampling switch on the falling clock edge
 SAMPLE_LEAD = 0.3e-9
@@ -28,8 +32,8 @@ SAMPLE_LEAD = 0.3e-9
 def forced_bits():
     """The bit of every cycle of the deck, 0 through the reset and the zero cycles."""
     bits = [0] * FIRST_PATTERN
-    for pattern in PATTERNS:
-        bits += list(pattern) * (PATTERN_CYCLES // len(pattern))
+    for segment in SEGMENTS:
+        bits += list(segment)
     return np.array(bits)
 
 
@@ -85,16 +89,17 @@ def figures(data, vdd):
             np.sign(np.min(slopes[0])) != np.sign(np.max(slopes[0])) or np.sign(slope_one) == np.sign(slope_zero):
         raise waves.WaveError("y1 does not ramp one way for a 1 and the other way for a 0")
 
-    # Each window runs from the falling edge of the cycle before a pattern to that of the pattern's last cycle
-    first = FIRST_PATTERN - 1
+    # Each window runs from the falling edge of its first cycle to that of its last
     deltas, pairs = [], []
-    for pattern in PATTERNS:
-        last = first + PATTERN_CYCLES
-        if bits[first] != bits[last]:
-            raise waves.WaveError("a window does not end on the bit that it starts from")
+    for first, last in WINDOWS:
+        if bits[first] != bits[last] or bits[first - 1] != bits[first] or bits[last - 1] != bits[last]:
+            raise waves.WaveError("a window does not start and end on the same held bit")
+        if 2 * np.sum(bits[first:last]) != last - first:
+            raise waves.WaveError("a window does not hold as many ones as zeros")
         deltas.append(y1[last] - y1[first])
         pairs.append(changes(bits[first:last + 1]))
-        first = last
+    if len({last - first for first, last in WINDOWS}) != 1:
+        raise waves.WaveError("the windows differ in length")
     skew = (deltas[0] - deltas[1]) / ((pairs[1] - pairs[0]) * swing)
 
     # DAC edge: the differential leg voltage crosses zero, once at every change of the bit

@@ -7,8 +7,9 @@ from olesig import skew, waves
 STEP = 0.05e-9
 
 
-def skew_record(up_delay=4.5e-9, down_delay=4.5e-9, slope_one=5.3e6, slope_zero=-5.4e6, jitter=None):
-    """The bench's record for an ideal NRZ DAC whose 0-to-1 and 1-to-0 changes come at their own delays."""
+def skew_record(up_delay=4.5e-9, down_delay=4.5e-9, slope_one=5.3e6, slope_zero=-5.4e6, jitter=None, lag=None):
+    """The bench's record for an NRZ DAC whose 0-to-1 and 1-to-0 changes come at their own delays, with y1
+    following the DAC through a first-order lag if one is given."""
     bits = skew.forced_bits()
     cycles = bits.size
     time = np.arange(0.0, rise_time(cycles) + 2e-9, STEP)
@@ -31,6 +32,8 @@ def skew_record(up_delay=4.5e-9, down_delay=4.5e-9, slope_one=5.3e6, slope_zero=
         if level:
             ones += np.clip(time - start, 0.0, stop - start)
     y1 = slope_zero * time + (slope_one - slope_zero) * ones
+    if lag is not None:
+        y1 = first_order_lag(y1, lag)
     corners_t, corners_v = [0.0], [1.0]
     for edge, level in zip(edges[1:-1], levels[1:]):
         corners_t += [edge - 50e-12, edge + 50e-12]
@@ -43,13 +46,27 @@ def skew_record(up_delay=4.5e-9, down_delay=4.5e-9, slope_one=5.3e6, slope_zero=
     return {"time": time, "clk": clock, "bit": bit, "y1": y1, "leg": leg}
 
 
+def first_order_lag(values, lag):
+    factor = 1.0 - np.exp(-STEP / lag)
+    out = np.empty_like(values)
+    out[0] = values[0]
+    for index in range(1, values.size):
+        out[index] = out[index - 1] + factor * (values[index] - out[index - 1])
+    return out
+
+
 def test_plan_of_the_deck():
     bits = skew.forced_bits()
     assert skew.CYCLES == 36
     assert list(bits[:6]) == [0, 0, 0, 0, 1, 1]
-    assert list(bits[20:24]) == [1, 0, 1, 0]
+    assert list(bits[18:24]) == [0, 0, 1, 1, 0, 1]
+    assert list(bits[32:]) == [0, 1, 0, 0]
+    assert skew.WINDOWS == ((3, 19), (19, 35))
     assert skew.changes(bits[3:20]) == 4
-    assert skew.changes(bits[19:36]) == 8
+    assert skew.changes(bits[19:36]) == 7
+    for first, last in skew.WINDOWS:
+        assert bits[first - 1] == bits[first] == bits[last - 1] == bits[last]
+        assert 2 * np.sum(bits[first:last]) == last - first
 
 
 @pytest.mark.parametrize("up, down", [(4.54e-9, 4.50e-9), (4.50e-9, 4.54e-9), (5.2e-9, 4.7e-9)])
@@ -78,14 +95,47 @@ def test_slope_scales_out():
     assert slow["skew_ps"] == pytest.approx(40.0, abs=0.5)
 
 
+@pytest.mark.parametrize("up, down", [(4.52e-9, 4.50e-9), (4.50e-9, 4.52e-9)])
+def test_settling_tail_is_read_only_on_held_bits(up, down):
+    lagged = skew_record(up, down, lag=2e-9)
+    clean = skew_record(up, down)
+    result = skew.figures(lagged, VDD)
+    assert result["skew_ps"] == pytest.approx(1e12 * (up - down), abs=0.5)
+
+    # Once settled, the lag sets y1 back by its slope times the lag (less half a step, as sampled). Cycle 34
+    # changed to 0 at its DAC edge, so a window ending there reads the tail still left from the 1 before.
+    def shortfall(cycle):
+        read = rise_time(cycle) + PERIOD / 2 - skew.SAMPLE_LEAD
+        index = np.searchsorted(clean["time"], read)
+        return clean["y1"][index] - lagged["y1"][index]
+    settled = shortfall(35)
+    assert settled == pytest.approx(-5.4e6 * (2e-9 - STEP / 2), rel=1e-3)
+    misread_ps = 1e12 * (shortfall(34) - settled) / (3 * result["slope_mv_per_ns"] * 1e6)
+    assert abs(misread_ps) > 5
+
+
+def test_window_ending_on_a_changed_bit_fails(monkeypatch):
+    monkeypatch.setattr(skew, "WINDOWS", ((3, 19), (19, 34)))
+    with pytest.raises(waves.WaveError, match="held bit"):
+        skew.figures(skew_record(), VDD)
+
+
+def test_windows_of_unequal_length_fail(monkeypatch):
+    monkeypatch.setattr(skew, "WINDOWS", ((3, 19), (19, 35), (3, 35)))
+    with pytest.raises(waves.WaveError, match="length"):
+        skew.figures(skew_record(), VDD)
+
+
 def test_wander_is_the_rms_spread_of_the_edges():
-    # 16 of the 24 edges (those of 1010) move by 10 ps, half early and half late
+    # 12 of the 22 edges, six in each direction, move by 10 ps, half early and half late
     def jitter(cycle):
-        if cycle < 20:
-            return 0.0
-        return 10e-12 if cycle < 28 else -10e-12
+        if 21 <= cycle <= 27:
+            return 10e-12
+        if 28 <= cycle <= 33:
+            return -10e-12
+        return 0.0
     result = skew.figures(skew_record(jitter=jitter), VDD)
-    assert result["wander_ps"] == pytest.approx(10.0 * np.sqrt(16 / 24), abs=0.3)
+    assert result["wander_ps"] == pytest.approx(10.0 * np.sqrt(12 / 22), abs=0.3)
     assert abs(result["skew_ps"]) < 0.5
 
 
