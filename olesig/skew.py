@@ -1,7 +1,7 @@
 """Figures of the rdac_skew bench: the R-DAC's skew between its two directions, as charge, and its edge wander.
 
 Each window holds as many ones as zeros, so y1 comes back to the same value over it unless a 0-to-1 change of
-the bit moves a different charge from a 1-to-0 change. The 1010 window has four more pairs of changes than the
+the bit moves a different charge from a 1-to-0 change. The 1010 window has three more pairs of changes than the
 1100 window, and the difference of the two, divided by the DAC's own slope of y1, gives the skew in seconds.
 """
 
