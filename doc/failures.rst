@@ -263,3 +263,13 @@ Where the whole-modulator step goes
    test and none from Newton's limit. Gear integration took 44 % more points for the same bits. Device bypass cut the
    run by about a fifth with the same points, but it shifted the idle pattern at zero input by one cycle (34 of 80
    bits differ from the run without it), which confirms that it changes the trajectory, so it stays off.
+
+SC feedback factor under its target
+   The feedback factor bench reads 0.51 to 0.52 in the integrating phase, where the Blocks table plans about 0.6.
+   Besides Cs and the C-DAC, each summing node carries about 120 fF of gate from the closed top-plate switch S4 and
+   about 80 fF of OTA input, junctions and wiring, and the whole 141 fF C-DAC loads it at every TRIM code, because an
+   idle unit holds its bottom plate on VCM. S4 carries the charge transfer, so making it smaller trades settling for
+   feedback factor at ss_cold: a quarter-size S4 gave 0.552 but 8.76 ns to 1 % and never reached 0.1 %, a half-size
+   S4 gave 0.539 with 8.99 ns to 0.1 %, and a quarter-size PMOS half gave 0.541 with 11.22 ns to 0.1 %. S4 stays as
+   it was, and the feedback factor stays on the pending list. An earlier reading, the summing node's movement during
+   the transient integrating phase, gave 0.26 to 0.31 because it took in the input charge from Cs as well.
