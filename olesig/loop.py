@@ -19,8 +19,31 @@ G = 0.0071
 PERIOD = 25e-9
 BAND = 625e3
 
-# Designed delay from the comparator instant to the R-DAC edge (the retiming clock)
-T_D = 3e-9
+
+class LoopError(ValueError):
+    pass
+
+
+# R-DAC edge after the rising clock edge, where the differential leg voltage crosses zero: rdac_skew bench on the
+# extracted core, CI run of commit 22e4349, mean of the up and down edges of its three mismatch samples a corner.
+# The driver's output (the bit node of the conversion runs) leads the legs by 0.25 to 0.4 ns, and the R-DAC
+# current follows the legs, so the legs set the loop delay.
+DAC_EDGE = {"tt": 3.831e-9, "ss_cold": 4.324e-9, "ff_hot": 4.244e-9}
+
+
+def design_delay(edges):
+    """Middle of the spread of the R-DAC edge over the corners.
+
+    TRIM corrects RC only, so whatever the edge moves by is left in b. Centering the design on the spread halves the
+    worst error compared with designing at one end of it.
+    """
+    values = list(edges.values())
+    if not values or any(not 0.0 < value < PERIOD / 2 for value in values):
+        raise LoopError(f"R-DAC edges {values} must lie in the first half period")
+    return 0.5 * (min(values) + max(values))
+
+
+T_D = design_delay(DAC_EDGE)
 
 # Capacitors and resistors
 R_NOMINAL = 125e3
@@ -50,10 +73,6 @@ RES_TC2 = 0.122e-5
 RES_TNOM = 30.0
 MIM_DENSITY = 2e-15
 MIM_GROW = 0.15
-
-
-class LoopError(ValueError):
-    pass
 
 
 def prototype_pulse_response(count, a1=A1, c1=C1, a2=A2, g=G):
@@ -163,6 +182,14 @@ def trim_table(tau, counts=range(0, 256)):
     return table
 
 
+def trimmed_b(rc, tau, design_tau=None):
+    """b of a part whose RC is rc times nominal and whose R-DAC edge gives tau, with the code its RC test reads."""
+    if design_tau is None:
+        design_tau = 0.5 + T_D / PERIOD
+    code = trim_table(design_tau)[min(2 * ramp_count(rc, tau), 255)]
+    return loop_b(trim_ladder(design_tau)[code], rc, tau)
+
+
 def loop_bits(vin, count, rc=1.0, a2_dac=None, tau=None, a1=A1, c1=C1, g=G):
     """Bits (+-1) of the CT/DT loop from a zero state, with the R-DAC pulse split at tau and RC scaled by rc.
 
@@ -197,9 +224,10 @@ CORNER_RC = {"tt": 1.0, "ss_cold": 0.74, "ff_hot": 1.35}
 CONVERSION_INPUTS = (-0.5, 0.0, 0.5)
 
 
-def conversion_error_pct(vin, rc=1.0, trim_code=3, tau=None):
+def conversion_error_pct(vin, rc=1.0, trim_code=3, tau=None, design_tau=None):
     """Mean of the bench's 200-bit window minus the input, in % of full scale, for the DT loop."""
-    design_tau = 0.5 + T_D / PERIOD
+    if design_tau is None:
+        design_tau = 0.5 + T_D / PERIOD
     if tau is None:
         tau = design_tau
     if not 0 <= trim_code < TRIM_CODES:
@@ -243,6 +271,7 @@ def design(t_d=T_D, t_ota=0.0):
     c_int = rc / R_NOMINAL
     ladder = trim_ladder(tau)
     nominal_code = int(np.argmin([abs(loop_b(a, 1.0, tau) / B_TARGET - 1.0) for a in ladder]))
+    corner_tau = {corner: 0.5 + edge / PERIOD for corner, edge in DAC_EDGE.items()}
     return {
         "tau_periods": tau,
         "a1": a1,
@@ -269,14 +298,18 @@ def design(t_d=T_D, t_ota=0.0):
         "v_rt": V_RT,
         "ramp_count_nominal": ramp_count(1.0, tau),
         "pulse_response": prototype_pulse_response(8).tolist(),
-        "conversion_error_pct_fs": {corner: {str(vin): conversion_error_pct(vin, rc) for vin in CONVERSION_INPUTS}
+        "dac_edge_s": DAC_EDGE,
+        "trimmed_b": {corner: trimmed_b(rc, corner_tau[corner], tau) for corner, rc in CORNER_RC.items()},
+        "conversion_error_pct_fs": {corner: {str(vin): conversion_error_pct(vin, rc, tau=corner_tau[corner],
+                                                                  design_tau=tau)
+                                             for vin in CONVERSION_INPUTS}
                                     for corner, rc in CORNER_RC.items()},
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--t-d", type=float, default=T_D, help="retiming delay in s")
+    parser.add_argument("--t-d", type=float, default=T_D, help="R-DAC edge after the clock in s")
     parser.add_argument("--t-ota", type=float, default=0.0, help="CT OTA delay in s")
     parser.add_argument("--out", type=pathlib.Path, required=True, help="output folder")
     args = parser.parse_args(argv)
@@ -285,9 +318,12 @@ def main(argv=None):
     values = design(args.t_d, args.t_ota)
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "loop.json").write_text(json.dumps(values, indent=1) + "\n")
-    for key in ("a1", "a2_dac", "r_ohm", "r_unit_length_um", "c_int_f", "c_int_side_um", "cs_f", "cf2_f", "c_g_f",
-                "c_dac_base_f", "c_dac_step_f", "trim_nominal_code", "ntf_zero_hz", "ramp_count_nominal"):
+    for key in ("tau_periods", "a1", "a2_dac", "r_ohm", "r_unit_length_um", "c_int_f", "c_int_side_um", "cs_f",
+                "cf2_f", "c_g_f", "c_dac_base_f", "c_dac_step_f",
+                "trim_nominal_code", "ntf_zero_hz", "ramp_count_nominal"):
         print(f"{key} = {values[key]:.6g}")
+    for corner, b in values["trimmed_b"].items():
+        print(f"trimmed_b {corner} = {b:.6g}")
     for corner, errors in values["conversion_error_pct_fs"].items():
         for vin, error in errors.items():
             print(f"conversion_error_pct_fs {corner} vin {vin} = {error:.6g}")

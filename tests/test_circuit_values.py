@@ -35,6 +35,16 @@ def test_ct_capacitors():
         assert mim(caps[name]) == pytest.approx(DESIGN["c_g_f"], rel=5e-3)
 
 
+def test_committed_c_dac_gives_the_designed_a2():
+    caps = schematic.devices(XSCHEM / "sc_integrator.sch", MIM)
+    for side in "PN":
+        ladder = [(mim(caps[f"CDBASE{side}"]) + sum(mim(caps[f"CDT{bit}{side}"]) for bit in range(3) if code >> bit & 1))
+                  / mim(caps[f"CF2{side}"]) for code in range(8)]
+        for committed, designed in zip(ladder, DESIGN["trim_a2_dac"]):
+            assert committed == pytest.approx(designed, rel=3e-3)
+        assert ladder[DESIGN["trim_nominal_code"]] == pytest.approx(DESIGN["a2_dac"], rel=0.03)
+
+
 def test_sc_capacitors():
     caps = schematic.devices(XSCHEM / "sc_integrator.sch", MIM)
     for side in "PN":

@@ -20,6 +20,27 @@ def test_designed_delay_gives_split_pulse_correction():
     assert a2_dac == pytest.approx(0.1272, abs=1e-4)
 
 
+def test_design_delay_is_the_middle_of_the_measured_edges():
+    # The R-DAC edge of the extracted core comes 3.83 to 4.32 ns after the clock, not the 3 ns first assumed
+    assert loop.T_D == pytest.approx(4.0775e-9, abs=1e-12)
+    design = loop.design()
+    assert design["tau_periods"] == pytest.approx(0.5 + 4.0775 / 25, rel=1e-9)
+    assert design["a2_dac"] == pytest.approx(0.1298, abs=1e-4)
+
+
+def test_design_delay_takes_both_ends_in_either_order():
+    assert loop.design_delay({"a": 3e-9, "b": 5e-9, "c": 4.5e-9}) == pytest.approx(4e-9)
+    assert loop.design_delay({"c": 4.5e-9, "b": 5e-9, "a": 3e-9}) == pytest.approx(4e-9)
+    assert loop.design_delay({"a": 5e-9, "b": 3e-9}) == pytest.approx(4e-9)
+    assert loop.design_delay({"tt": 3.5e-9}) == pytest.approx(3.5e-9)
+
+
+@pytest.mark.parametrize("edges", [{}, {"tt": -1e-9}, {"tt": 3e-9, "ss_cold": 13e-9}, {"tt": 3.5}])
+def test_design_delay_refuses_edges_outside_the_half_period(edges):
+    with pytest.raises(loop.LoopError):
+        loop.design_delay(edges)
+
+
 def test_twice_the_resistance_halves_a1():
     assert loop.a1_from_rc(250e3, 1.5e-12) == pytest.approx(loop.a1_from_rc(125e3, 1.5e-12) / 2)
     assert loop.a1_from_rc(125e3, 1.5e-12) == pytest.approx(2 / 15)
@@ -61,6 +82,19 @@ def test_trim_keeps_b_within_seven_percent():
     assert worst <= 0.07
     # Without trim the extremes leave the window
     assert abs(loop.loop_b(design["a2_dac"], loop.RC_MIN, tau) / loop.B_TARGET - 1) > 0.07
+
+
+def test_trim_holds_b_with_each_corner_delay():
+    # TRIM follows the RC test, so a part whose edge is off the design delay keeps that error in b
+    tau = loop.design()["tau_periods"]
+    for edge in loop.DAC_EDGE.values():
+        corner_tau = 0.5 + edge / loop.PERIOD
+        worst = max(abs(loop.trimmed_b(rc, corner_tau, tau) / loop.B_TARGET - 1)
+                    for rc in np.linspace(loop.RC_MIN, loop.RC_MAX, 600))
+        assert worst <= 0.07
+    # Half a period more delay than designed would leave the window
+    late = 0.5 + (loop.T_D + loop.PERIOD / 2) / loop.PERIOD
+    assert abs(loop.loop_b(loop.design()["a2_dac"], 1.0, min(late, 1.0)) / loop.B_TARGET - 1) > 0.07
 
 
 def test_trim_table_is_monotonic_in_count():
