@@ -74,6 +74,12 @@ RES_TNOM = 30.0
 MIM_DENSITY = 2e-15
 MIM_GROW = 0.15
 
+# Extracted core (Magic, capacitance only), differential: C_int with its wiring, and the wiring across each C_g,
+# which is the coupling of its own plates less that to the other side's plates. Read from the netlist that
+# `signoff sim` extracts from the drawing with C_g at 9.77 fF.
+C_INT_EXTRACTED = 1.5653e-12
+C_G_WIRING = 1.354e-15
+
 
 def prototype_pulse_response(count, a1=A1, c1=C1, a2=A2, g=G):
     """x2 at comparator instants 1..count for v = 1 at instant 0 only, u = 0."""
@@ -288,6 +294,8 @@ def design(t_d=T_D, t_ota=0.0):
         "cs_f": C1 * CF2,
         "cf2_f": CF2,
         "c_g_f": G * c_int,
+        "c_g_drawn_f": G * C_INT_EXTRACTED - C_G_WIRING,
+        "c_g_drawn_side_um": mim_square_side(G * C_INT_EXTRACTED - C_G_WIRING),
         "c_dac_nominal_f": a2_dac * CF2,
         "c_dac_base_f": ladder[0] * CF2,
         "c_dac_step_f": (ladder[1] - ladder[0]) * CF2,
@@ -319,7 +327,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "loop.json").write_text(json.dumps(values, indent=1) + "\n")
     for key in ("tau_periods", "a1", "a2_dac", "r_ohm", "r_unit_length_um", "c_int_f", "c_int_side_um", "cs_f",
-                "cf2_f", "c_g_f", "c_dac_base_f", "c_dac_step_f",
+                "cf2_f", "c_g_f", "c_g_drawn_f", "c_g_drawn_side_um", "c_dac_base_f", "c_dac_step_f",
                 "trim_nominal_code", "ntf_zero_hz", "ramp_count_nominal"):
         print(f"{key} = {values[key]:.6g}")
     for corner, b in values["trimmed_b"].items():

@@ -32,7 +32,15 @@ def test_ct_capacitors():
     for name in ("C1", "C2"):
         assert mim(caps[name]) == pytest.approx(DESIGN["c_int_f"], rel=2e-3)
     for name in ("C3", "C4"):
-        assert mim(caps[name]) == pytest.approx(DESIGN["c_g_f"], rel=5e-3)
+        assert mim(caps[name]) == pytest.approx(DESIGN["c_g_drawn_f"], rel=5e-3)
+
+
+def test_drawn_c_g_with_its_wiring_gives_g():
+    # The drawn MIM is short of g C_int by the wiring that extraction finds across it
+    assert DESIGN["c_g_drawn_f"] + loop.C_G_WIRING == pytest.approx(loop.G * loop.C_INT_EXTRACTED, rel=1e-9)
+    assert DESIGN["c_g_drawn_f"] < DESIGN["c_g_f"]
+    assert loop.mim_value(DESIGN["c_g_drawn_side_um"], DESIGN["c_g_drawn_side_um"]) == pytest.approx(
+        DESIGN["c_g_drawn_f"], rel=1e-9)
 
 
 def test_committed_c_dac_gives_the_designed_a2():
