@@ -24,26 +24,28 @@ class LoopError(ValueError):
     pass
 
 
-# R-DAC edge after the rising clock edge, where the differential leg voltage crosses zero: rdac_skew bench on the
-# extracted core, CI run of commit 22e4349, mean of the up and down edges of its three mismatch samples a corner.
-# The driver's output (the bit node of the conversion runs) leads the legs by 0.25 to 0.4 ns, and the R-DAC
-# current follows the legs, so the legs set the loop delay.
-DAC_EDGE = {"tt": 3.831e-9, "ss_cold": 4.324e-9, "ff_hot": 4.244e-9}
+# Loop delay as the SC stage sees it, per corner: the effective edge of the R-DAC charge after the rising clock
+# edge, less the lag of the sampling instant (PHI1E falling) behind the falling clock edge. Conversion runs on the
+# extracted core, CI run of commit 22e4349: each cycle's step of y1, read where PHI1E falls, is split by least
+# squares between the old and the new bit, and the three inputs agree within 0.02 ns. In the same run the legs
+# cross 3.83, 4.32 and 4.24 ns after the clock (rdac_skew), y1 bends about 1 ns after them, and PHI1E falls 0.58,
+# 0.80 and 0.49 ns after the clock (clock_gen).
+LOOP_DELAY = {"tt": 4.19e-9, "ss_cold": 4.50e-9, "ff_hot": 4.66e-9}
 
 
-def design_delay(edges):
-    """Middle of the spread of the R-DAC edge over the corners.
+def design_delay(delays):
+    """Middle of the spread of the loop delay over the corners.
 
-    TRIM corrects RC only, so whatever the edge moves by is left in b. Centering the design on the spread halves the
+    TRIM corrects RC only, so whatever the delay moves by is left in b. Centering the design on the spread halves the
     worst error compared with designing at one end of it.
     """
-    values = list(edges.values())
+    values = list(delays.values())
     if not values or any(not 0.0 < value < PERIOD / 2 for value in values):
-        raise LoopError(f"R-DAC edges {values} must lie in the first half period")
+        raise LoopError(f"loop delays {values} must lie in the first half period")
     return 0.5 * (min(values) + max(values))
 
 
-T_D = design_delay(DAC_EDGE)
+T_D = design_delay(LOOP_DELAY)
 
 # Capacitors and resistors
 R_NOMINAL = 125e3
@@ -189,7 +191,7 @@ def trim_table(tau, counts=range(0, 256)):
 
 
 def trimmed_b(rc, tau, design_tau=None):
-    """b of a part whose RC is rc times nominal and whose R-DAC edge gives tau, with the code its RC test reads."""
+    """b of a part whose RC is rc times nominal and whose loop delay gives tau, with the code its RC test reads."""
     if design_tau is None:
         design_tau = 0.5 + T_D / PERIOD
     code = trim_table(design_tau)[min(2 * ramp_count(rc, tau), 255)]
@@ -277,7 +279,7 @@ def design(t_d=T_D, t_ota=0.0):
     c_int = rc / R_NOMINAL
     ladder = trim_ladder(tau)
     nominal_code = int(np.argmin([abs(loop_b(a, 1.0, tau) / B_TARGET - 1.0) for a in ladder]))
-    corner_tau = {corner: 0.5 + edge / PERIOD for corner, edge in DAC_EDGE.items()}
+    corner_tau = {corner: 0.5 + delay / PERIOD for corner, delay in LOOP_DELAY.items()}
     return {
         "tau_periods": tau,
         "a1": a1,
@@ -306,7 +308,7 @@ def design(t_d=T_D, t_ota=0.0):
         "v_rt": V_RT,
         "ramp_count_nominal": ramp_count(1.0, tau),
         "pulse_response": prototype_pulse_response(8).tolist(),
-        "dac_edge_s": DAC_EDGE,
+        "loop_delay_s": LOOP_DELAY,
         "trimmed_b": {corner: trimmed_b(rc, corner_tau[corner], tau) for corner, rc in CORNER_RC.items()},
         "conversion_error_pct_fs": {corner: {str(vin): conversion_error_pct(vin, rc, tau=corner_tau[corner],
                                                                   design_tau=tau)
@@ -317,7 +319,7 @@ def design(t_d=T_D, t_ota=0.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--t-d", type=float, default=T_D, help="R-DAC edge after the clock in s")
+    parser.add_argument("--t-d", type=float, default=T_D, help="loop delay after the clock in s")
     parser.add_argument("--t-ota", type=float, default=0.0, help="CT OTA delay in s")
     parser.add_argument("--out", type=pathlib.Path, required=True, help="output folder")
     args = parser.parse_args(argv)

@@ -46,8 +46,10 @@ def test_drawn_c_g_with_its_wiring_gives_g():
 def test_committed_c_dac_gives_the_designed_a2():
     caps = schematic.devices(XSCHEM / "sc_integrator.sch", MIM)
     for side in "PN":
-        ladder = [(mim(caps[f"CDBASE{side}"]) + sum(mim(caps[f"CDT{bit}{side}"]) for bit in range(3) if code >> bit & 1))
-                  / mim(caps[f"CF2{side}"]) for code in range(8)]
+        base = mim(caps[f"CDBASE{side}"])
+        steps = [mim(caps[f"CDT{bit}{side}"]) for bit in range(3)]
+        ladder = [(base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)) / mim(caps[f"CF2{side}"])
+                  for code in range(8)]
         for committed, designed in zip(ladder, DESIGN["trim_a2_dac"]):
             assert committed == pytest.approx(designed, rel=3e-3)
         assert ladder[DESIGN["trim_nominal_code"]] == pytest.approx(DESIGN["a2_dac"], rel=0.03)

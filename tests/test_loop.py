@@ -20,12 +20,12 @@ def test_designed_delay_gives_split_pulse_correction():
     assert a2_dac == pytest.approx(0.1272, abs=1e-4)
 
 
-def test_design_delay_is_the_middle_of_the_measured_edges():
-    # The R-DAC edge of the extracted core comes 3.83 to 4.32 ns after the clock, not the 3 ns first assumed
-    assert loop.T_D == pytest.approx(4.0775e-9, abs=1e-12)
+def test_design_delay_is_the_middle_of_the_measured_delays():
+    # The extracted core's loop delay is 4.19 to 4.66 ns, not the 3 ns first assumed
+    assert loop.T_D == pytest.approx(4.425e-9, abs=1e-12)
     design = loop.design()
-    assert design["tau_periods"] == pytest.approx(0.5 + 4.0775 / 25, rel=1e-9)
-    assert design["a2_dac"] == pytest.approx(0.1298, abs=1e-4)
+    assert design["tau_periods"] == pytest.approx(0.5 + 4.425 / 25, rel=1e-9)
+    assert design["a2_dac"] == pytest.approx(0.1306, abs=1e-4)
 
 
 def test_design_delay_takes_both_ends_in_either_order():
@@ -85,10 +85,10 @@ def test_trim_keeps_b_within_seven_percent():
 
 
 def test_trim_holds_b_with_each_corner_delay():
-    # TRIM follows the RC test, so a part whose edge is off the design delay keeps that error in b
+    # TRIM follows the RC test, so a part whose delay is off the design keeps that error in b
     tau = loop.design()["tau_periods"]
-    for edge in loop.DAC_EDGE.values():
-        corner_tau = 0.5 + edge / loop.PERIOD
+    for delay in loop.LOOP_DELAY.values():
+        corner_tau = 0.5 + delay / loop.PERIOD
         worst = max(abs(loop.trimmed_b(rc, corner_tau, tau) / loop.B_TARGET - 1)
                     for rc in np.linspace(loop.RC_MIN, loop.RC_MAX, 600))
         assert worst <= 0.07
