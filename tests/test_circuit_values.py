@@ -32,7 +32,27 @@ def test_ct_capacitors():
     for name in ("C1", "C2"):
         assert mim(caps[name]) == pytest.approx(DESIGN["c_int_f"], rel=2e-3)
     for name in ("C3", "C4"):
-        assert mim(caps[name]) == pytest.approx(DESIGN["c_g_f"], rel=5e-3)
+        assert mim(caps[name]) == pytest.approx(DESIGN["c_g_drawn_f"], rel=5e-3)
+
+
+def test_drawn_c_g_with_its_wiring_gives_g():
+    # The drawn MIM is short of g C_int by the wiring that extraction finds across it
+    assert DESIGN["c_g_drawn_f"] + loop.C_G_WIRING == pytest.approx(loop.G * loop.C_INT_EXTRACTED, rel=1e-9)
+    assert DESIGN["c_g_drawn_f"] < DESIGN["c_g_f"]
+    assert loop.mim_value(DESIGN["c_g_drawn_side_um"], DESIGN["c_g_drawn_side_um"]) == pytest.approx(
+        DESIGN["c_g_drawn_f"], rel=1e-9)
+
+
+def test_committed_c_dac_gives_the_designed_a2():
+    caps = schematic.devices(XSCHEM / "sc_integrator.sch", MIM)
+    for side in "PN":
+        base = mim(caps[f"CDBASE{side}"])
+        steps = [mim(caps[f"CDT{bit}{side}"]) for bit in range(3)]
+        ladder = [(base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)) / mim(caps[f"CF2{side}"])
+                  for code in range(8)]
+        for committed, designed in zip(ladder, DESIGN["trim_a2_dac"]):
+            assert committed == pytest.approx(designed, rel=3e-3)
+        assert ladder[DESIGN["trim_nominal_code"]] == pytest.approx(DESIGN["a2_dac"], rel=0.03)
 
 
 def test_sc_capacitors():
