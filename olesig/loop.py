@@ -26,8 +26,9 @@ class LoopError(ValueError):
 
 # Loop delay as the SC stage sees it, per corner: the effective edge of the R-DAC charge after the rising clock
 # edge, less the lag of the sampling instant (PHI1E falling) behind the falling clock edge. Conversion runs on the
-# extracted core, CI run of commit 22e4349: each cycle's step of y1, read where PHI1E falls, is split by least
-# squares between the old and the new bit, and the three inputs agree within 0.02 ns. In the same run the legs
+# extracted core, CI run of commit 22e4349, read by `python3 -m olesig.loopdelay RECORD VDD --sample-lag NS`: each
+# cycle's step of y1, read where PHI1E falls, is split by least squares between the old and the new bit, and the
+# three inputs agree within 0.02 ns. In the same run the legs
 # cross 3.83, 4.32 and 4.24 ns after the clock (rdac_skew), y1 bends about 1 ns after them, and PHI1E falls 0.58,
 # 0.80 and 0.49 ns after the clock (clock_gen).
 LOOP_DELAY = {"tt": 4.19e-9, "ss_cold": 4.50e-9, "ff_hot": 4.66e-9}
