@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
 below comes with a concrete failing case, worked from the DT prototype's difference equations, the kit's model
 files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
-waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn. The last column names the test or
+waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn, and R29 to R31 when the drawn
+circuit was read against its loop design. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -83,8 +84,9 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - The impulse bench.
    * - R14. A 1.5 ns spread of the loop delay moves a2 by 2.9 %, and the CT OTA adds about 1.6 ns of lag.
      - minor
-     - The loop script takes t_d and the OTA delay as inputs.
-     - The impulse row.
+     - The loop script takes the loop delay measured on closed-loop runs at each corner and designs a2' for the
+       middle of its spread (see R29).
+     - The impulse row, and the test that holds the committed C-DAC to the loop script.
    * - S1. The impulse row's 5 % had no defined full scale. Against 1 V, a missing C-DAC (1.5 %), a reversed one
        (3 %) or half the R-DAC current (2.5 %) all passed.
      - serious
@@ -179,3 +181,23 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - The leg columns keep 8 um from the signal nets, the chains' joints keep their neighbouring tracks empty, and a
        24 fF MIM across each R_pre puts the line's charge in during the precharge.
      - rdac_skew and testmode on the extracted core.
+   * - R29. a2' was designed for t_d = 3 ns, while the loop sees 4.19 ns at tt, 4.50 ns at ss_cold and 4.66 ns at
+       ff_hot: the legs lag the driver by 0.25 to 0.4 ns, y1 bends about 1 ns after the legs, and the SC stage
+       samples where PHI1E falls, 0.5 to 0.8 ns after CLK. With the 3 ns design, b after trim left its 7 % window at
+       ss_cold and ff_hot.
+     - serious
+     - The delay is measured on the conversion records by splitting each step of y1 between the old and the new
+       bit, and a2' is 0.1306 for the middle of the spread (C-DAC 75.2 fF and 9.99 fF steps).
+     - The loop delay measurement's tests, the test that holds the C-DAC to the loop script, and conversion at
+       every corner.
+   * - R30. The drawn C_g carried about 2 fF of wiring on each side, and g read 8.7 % high on the extracted core,
+       which moved the NTF zeros from 359.5 to 374.8 kHz.
+     - minor
+     - The MIM is drawn at 9.77 fF, because the cross-coupling of the two sides leaves a net 1.35 fF of wiring in
+       differential mode.
+     - The test that holds drawn C_g plus wiring to g C_int.
+   * - R31. The RC test's worst ramp error read -1.30 cycles at ff_hot while its count read +1.
+     - minor
+     - An offset of the CT integrator moves the two ramps apart and cancels in the sum, so the bench prints both
+       ramps and their mean. The +1 is quantization, because one ramp crossed zero 0.03 cycle after a sample.
+     - testmode at every corner.

@@ -273,3 +273,13 @@ SC feedback factor under its target
    S4 gave 0.539 with 8.99 ns to 0.1 %, and a quarter-size PMOS half gave 0.541 with 11.22 ns to 0.1 %. S4 stays as
    it was, and the feedback factor stays on the pending list. An earlier reading, the summing node's movement during
    the transient integrating phase, gave 0.26 to 0.31 because it took in the input charge from Cs as well.
+
+Loop delay taken as the retiming clock
+   a2' was designed for t_d = 3 ns, the retiming clock's delay, but the loop sees 4.19 to 4.66 ns. The legs cross
+   0.25 to 0.4 ns after the driver's output, y1 bends about 1 ns after the legs, and the SC stage samples where PHI1E
+   falls, 0.5 to 0.8 ns after CLK. With the old design, b after trim would have left its 7 % window at ss_cold and
+   ff_hot. The delay is now measured on the conversion records (olesig.loopdelay), and a2' is 0.1306.
+
+C_g wiring read single-ended
+   About 2 fF of wiring sits across each drawn C_g, but the coupling between the two sides cancels part of it in
+   differential mode and leaves 1.35 fF, so g was 8.7 % high rather than a sixth. The MIM is drawn at 9.77 fF.

@@ -7,7 +7,8 @@ chip, in SKY130. It runs from a 40 MHz bench clock, converts a 625 kHz band (OSR
 The first integrator is active-RC, so the input is a resistor and the sampling happens inside the loop, where its
 errors are shaped. The second integrator is switched-capacitor, so its gain is a capacitor ratio. The loop comes
 from a DT prototype (CIFB with a resonator, a1 = 2/15, c1 = 0.45, a2 = 0.15, g = 0.0071) whose first integrator is
-converted by the step-invariant transform under NRZ feedback, with the 3 ns retiming delay of the DAC included.
+converted by the step-invariant transform under NRZ feedback, with the loop delay that the SC stage sees
+(4.19 to 4.66 ns over the corners, measured on closed-loop runs) included.
 The bit reaches both DACs through a dual-rail driver, so a 0-to-1 and a 1-to-0 change take the same path and
 deliver the same charge. The CT integrator is the drawn core, and every bench simulates its extracted layout.
 
