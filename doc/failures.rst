@@ -283,3 +283,33 @@ Loop delay taken as the retiming clock
 C_g wiring read single-ended
    About 2 fF of wiring sits across each drawn C_g, but the coupling between the two sides cancels part of it in
    differential mode and leaves 1.35 fF, so g was 8.7 % high rather than a sixth. The MIM is drawn at 9.77 fF.
+
+Switches too weak at mid-rail
+   At 1.62 V and -40 C the input dummy, R-DAC leg and S_pre switches read up to 1.12 % of R, against 0.2 %. The LVT
+   NMOS fades above about 0.85 V under body effect, so the PMOS carries 0.9 V alone. Tying the NMOS body to its
+   source would forward-bias an off switch, and a native NMOS leaks microamps at ff_hot when off. Both devices were
+   widened about six times (NMOS 56/0.15, PMOS 154/0.35), with the select gates scaled to match.
+
+Wide switches slowed the CT OTA
+   The first widening cut the CT OTA's unity-gain frequency at ff_hot to 88 MHz, because each conducting dummy switch
+   put about 0.5 pF of channel-to-gate capacitance on its virtual ground and the sum-node tracks grew from 240 to
+   415 fF. A resistor of about 31 kOhm between each dummy switch half and its driver lets the gate follow the channel
+   near the crossover (one per side, because a shared gate would sit still for a differential signal), which gave
+   96 MHz. Drawing the PMOS switches as multi-finger devices with shared diffusion, and S_pre beside its dummy switch,
+   gave 102.3 MHz.
+
+Multi-finger NMOS switches in the layout
+   The device generator alternates the gate contacts of an L = 0.15 NMOS between top and bottom, so a gate stub ran
+   over the drain stubs, shorted the references in LVS and broke metal1 spacing. The NMOS switches stay as single
+   fingers.
+
+Skew window read the DAC line's settling tail
+   The 1010 window of the skew bench ended on a cycle whose bit changed at that cycle's DAC edge, so y1 was read
+   8 ns after a change, while its slope still rang. The tail went into the skew figure (+14.5 ps of the +18.4 to
+   +18.7 ps at ff_hot). Both windows now start and end on a bit held for a whole cycle, and hold equal numbers of
+   ones and zeros over 16 cycles each. Windows of unequal length made the unequal slopes of a 1 and a 0 read as
+   about 58 ps on a synthetic record.
+
+Latch state in an operating point
+   With CLK held low, the comparator's retiming latch holds either state, and an operating point at ff_hot left it at
+   0 despite a nodeset. The feedback factor bench drives the bit itself and checks every level before it reads.
