@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirement and the plan. Each finding
 below comes with a concrete failing case, worked from the DT prototype's difference equations, the kit's model
 files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
-waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn, and R29 to R31 when the drawn
-circuit was read against its loop design. The last column names the test or
+waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn, and R29 to R33 when the drawn
+circuit was read against its loop design and its block targets. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -201,3 +201,15 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - An offset of the CT integrator moves the two ramps apart and cancels in the sum, so the bench prints both
        ramps and their mean. The +1 is quantization, because one ramp crossed zero 0.03 cycle after a sample.
      - testmode at every corner.
+   * - R32. The CT integrator's switches read 1.12 % of R at ss_cold (leg switch 1146 Ohm at 0.84 V, input and S_pre
+       switches about 930 Ohm), against 0.2 %.
+     - serious
+     - Leg and dummy switches are about six times wider, S_pre's PMOS matches a leg switch, and a resistor per side
+       lets each dummy switch's gate follow its channel, which keeps the CT OTA's bandwidth.
+     - ct_switch_resistance at the three corners, and ct_ac on the extracted core.
+   * - R33. The skew bench's 1010 window ended 8 ns after a change of the bit and read the DAC line's settling tail
+       as skew, +14.5 ps of it at ff_hot.
+     - minor
+     - Both windows start and end on a bit held for a whole cycle, with equal length and equal numbers of ones and
+       zeros.
+     - The skew measurement's tests (a settling tail that the old windows misread) and rdac_skew.
