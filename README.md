@@ -112,10 +112,46 @@ ff_hot the first ramp crossed zero 0.03 cycle after a sample, inside the offset 
 ramp counted one code late and the sum reads +1 while the mean is early. The bench prints both ramps and their mean
 (ramp_error_first_cycles, ramp_error_second_cycles, ramp_error_mean_cycles) beside the worst (ramp_error_cycles).
 
-The switch row misses at tt and ss_cold, where the R-DAC leg switches near mid-rail (1146 Ohm at 0.84 V, ss_cold)
-and the input and S_pre switches (about 900 Ohm) are too weak at 1.62 V and -40 C. The transmission gates have not
-been resized, and the row is on the pending list. The CT OTA's output common mode sits 11 to 28 mV under VCM since
-its CMFB gain was halved.
+The edge times above are those of the driver's output (BIT). The legs cross 0.25 to 0.4 ns later, and the loop
+sees a later edge still (next section).
+
+### After the run of 22e4349
+
+Four block targets were worked after that run. The figures below come from `signoff sim` runs of single benches on
+the tree named in each row, on the extracted CT integrator with the schematics of the other cells, unless the row
+says schematic.
+
+| Change | Row | Before (CI run of 22e4349) | After (`signoff sim`) |
+|---|---|---|---|
+| Leg, dummy and S_pre switches about six times wider, a gate resistor per dummy switch side | ct_switch_resistance (% of R, tt / ss_cold / ff_hot) | 0.218 / 1.119 / 0.131 | 0.062 / 0.172 / 0.038 |
+| same | ct_pm_dm, ct_pm_cm (deg, tt and ff_hot) | 69.3, 70.7 and 73.1, 75.4 | 70.3, 70.6 and 73.9, 75.2 |
+| same | ct_ota_ugf (MHz, tt / ff_hot) | 133.7 / 107.2 | 126.4 / 102.3 |
+| same | rdac_skew (ps, 3 samples at tt, old windows) | -4.1 to -0.9 | -26.0 to -13.3 |
+| same | testmode (codes, tt) | 0 | 0 |
+| a2' designed for the measured loop delay, C-DAC 75.2 fF with 9.99 fF steps | conversion (% FS at -0.5, 0, +0.5, tt) | 0, 0, -1 | 0, 0, -1 |
+| same | impulse (% of V_RT, tt) | 1.53 | 2.06 |
+| C_g drawn at 9.77 fF for its wiring | g on the extracted core | 0.00772 | 0.00711 (design 0.0071) |
+| New bench, schematic | sc_feedback_factor (tt / ss_cold / ff_hot) | | 0.510 / 0.513 / 0.524 (pending) |
+| Skew windows on held bits | rdac_skew (ps, nominal, tt / ss_cold / ff_hot) | -5.45 / -11.92 / +14.50 with the old windows | -3.72 / -5.03 / -7.95 |
+
+The switch, C_g and skew window rows are on the tree of commit 34850f8 or its branches, and the skew window rows
+compare both windows on the same records of the tree before the switches were widened. The new switches make
+BIT, BITB and DACON drive about six times more gate, so the driver's edges and the loop delay are checked again by
+the whole sign-off.
+
+The loop delay that the SC stage sees is measured on the conversion records by splitting each cycle's step of y1
+between the old and the new bit (`python3 -m olesig.loopdelay RECORD VDD --sample-lag NS`, with the lag of PHI1E
+behind the falling clock from the clock_gen bench). On the conversion runs of the CI run of 22e4349 it reads 4.19,
+4.50 and 4.66 ns at tt, ss_cold and ff_hot, with 0.16 to 0.19 mV of residual. a2' is designed for the middle of
+that spread (4.425 ns, so tau = 0.677 and a2' = 0.1306), because TRIM corrects RC and not the delay. Over the RC
+range, b after trim now stays within 6.55, 6.07 and 5.84 % of its target at the three delays, where the 3 ns design
+would have left 6.87, 7.44 and 7.74 %.
+
+The feedback factor of the SC integrator is read from the summing nodes against x2 for an AC test current into
+its outputs in the integrating phase (sc_feedback). It is 0.51 to 0.52 against the planned 0.6, because the gate of
+the closed top-plate switch S4 (about 120 fF) and the whole C-DAC at every TRIM code load each summing node. Three
+smaller S4 switches reached 0.539 to 0.552 but slowed the 0.1 % settling at ss_cold to 9 to 11.2 ns or beyond, so
+S4 is unchanged and the row is on the pending list (design failures, "SC feedback factor under its target").
 
 ## Crossed corners
 
@@ -199,9 +235,13 @@ The leg columns and the R-DAC chains' joints keep 8 um from the OTA's inner nets
 sense, because closer wiring read as R-DAC skew (design failures, "Skew as charge on the extracted core"). A 24 fF
 MIM across each R_pre (C27, C28) supplies the charge of the drawn R_pre line during the precharge of the RC test.
 
-The cell is 271.9 um by 497.8 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 197
-devices and 30 ports (`signoff run signoff/ct_integrator.toml --only drc,lvs` on this tree). Extraction is
-capacitance only. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
+The switches of the input, the legs and S_pre are wide (NMOS 56/0.15 in single fingers, PMOS 154/0.35 in 11 fingers
+with shared diffusion), and each dummy input switch half takes its gate through a 31 kOhm poly resistor drawn
+beside the OTA's sense resistors. The cell is 525.1 um by 271.9 um. Magic's full rules and the kit's KLayout deck
+find no error, and LVS matches 177 devices and 30 ports (`signoff run signoff/ct_integrator.toml --only drc,lvs`
+on the tree of the switch change). The picture comes from `make layout-picture`. Extraction is capacitance only.
+Before the switches were widened, each C_g carried about 2 fF of wiring, of which 1.35 fF remains in differential
+mode, and C_int read 1565 fF differential with 67 fF of wiring. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
 virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF across each 10.7 fF C_g.
 
 ## Benches
@@ -217,6 +257,7 @@ integrator with the schematics of the other cells.
 | ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 170 to 179 s |
 | ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | 129 to 221 s |
 | sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain, sc_ota_gain_hot | | 1 to 2 s |
+| sc_feedback | SC integrator held in the integrating phase by clock_gen, with the comparator and C_g switches on x2, AC current into the outputs at TRIM 0 and 7 | sc_feedback_factor | | about 35 s (`signoff sim`) |
 | sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 327 s |
 | sc_swing | SC integrator with clock_gen, comparator and C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | 449 to 564 s |
 | comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 126 to 194 s |
