@@ -134,8 +134,9 @@ says schematic.
 | New bench, schematic | sc_feedback_factor (tt / ss_cold / ff_hot) | | 0.510 / 0.513 / 0.524 (pending) |
 | Skew windows on held bits | rdac_skew (ps, nominal, tt / ss_cold / ff_hot) | -5.45 / -11.92 / +14.50 with the old windows | -3.72 / -5.03 / -7.95 |
 
-The switch, C_g and skew window rows are on the tree of commit 34850f8 or its branches, and the skew window rows
-compare both windows on the same records of the tree before the switches were widened. The new switches make
+The switch rows come from the tree of commit 7d0dcf6, the a2', impulse and g rows from 72112bb, and the feedback
+factor and skew window rows from 3be4cce, where both windows were read on the same records, before the switches
+were widened. The new switches make
 BIT, BITB and DACON drive about six times more gate, so the driver's edges and the loop delay are checked again by
 the whole sign-off.
 
