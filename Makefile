@@ -91,7 +91,7 @@ timing: setup all
 
 # Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_high ff_hot_rc_low
-CROSSED_BENCHES := ct_ac sc_ac comparator clock_gen rdac_skew
+CROSSED_BENCHES := ct_ac ct_switch sc_ac sc_feedback comparator clock_gen rdac_skew
 CROSSED_SUMMARY ?= build/crossed/summary.txt
 crossed: all
 	$(MAKE) crossed-runs
