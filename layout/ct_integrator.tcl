@@ -181,31 +181,6 @@ proc mos_finger {model w l nets} {
     return [list $cell [cell_bounds $layers] $terminals]
 }
 
-# A multi-finger transistor, its fingers sharing diffusion: every diffusion strip and gate contact gets its own
-# stub. Drain and source strips alternate from the left.
-proc mos_multi {model w l nf nets} {
-    lassign $nets drain gate source bulk
-    lassign [make_cell sky130_fd_pr__$model w $w l $l nf $nf topc 0 botc 1 viagl 100 viagt 0] cell layers
-    set metal [lsort -integer -index 0 [shapes [dict get $layers metal1]]]
-    set guard [lindex $metal 0]
-    set strips {}
-    set gates {}
-    foreach shape [lrange $metal 1 end] {
-        if {[lindex $shape 3] - [lindex $shape 1] > 200} { lappend strips $shape } else { lappend gates $shape }
-    }
-    if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} { error "$model nf $nf: unexpected contacts" }
-    set terminals [list [via1_up $bulk [center_x $guard] [lindex $guard 3]]]
-    set index 0
-    foreach strip [lsort -integer -index 0 $strips] {
-        lappend terminals [via1_up [expr {$index % 2 ? $source : $drain}] [center_x $strip] [lindex $strip 3]]
-        incr index
-    }
-    foreach shape $gates {
-        lappend terminals [via1_down $gate [center_x $shape] [lindex $shape 3]]
-    }
-    return [list $cell [cell_bounds $layers] $terminals]
-}
-
 # A resistor array: each unit's first net on top, second at the bottom
 proc res_array {w l units} {
     lassign [make_cell sky130_fd_pr__res_high_po_0p35 w $w l $l nx [llength $units] \
@@ -278,19 +253,6 @@ proc is_model {model name} { expr {[model_of $name] eq "sky130_fd_pr__$model"} }
 proc is_on {net model name} { expr {[is_model $model $name] && $net in [nets_of $name]} }
 proc is_pfet {name} { string match *pfet* [model_of $name] }
 
-# PMOS switches as one multi-finger device each, which halves the junction on the sum nodes and the legs. The
-# generator alternates the gate contacts of a short NMOS top and bottom, so those stay single fingers.
-proc multi_row {names} {
-    set items {}
-    foreach name $names {
-        set nf [param $name nf 1]
-        set model [string map {sky130_fd_pr__ ""} [model_of $name]]
-        lappend items [list mosm $model [expr {double([param $name W]) / $nf}] [param $name L] $nf [nets_of $name]]
-        set ::taken($name) 1
-    }
-    return $items
-}
-
 proc row_of {names} {
     set items {}
     foreach name $names { lappend items {*}[fingers $name] }
@@ -323,14 +285,10 @@ lappend ota_n {*}[row_of [pick x1.* {is_model nfet_01v8_lvt}]]
 set ota_p [interleave x1.XM12 x1.XM13]
 lappend ota_p {*}[row_of [pick x1.* is_pfet]]
 
-# Switch rows: the dummy input switch of each side beside that side's R-DAC leg switches, and S_pre beside it in
-# the middle of the row. The sum nodes' tracks stay short there, which keeps their load off the OTA.
+# Switch rows: the dummy input switch of each side beside that side's R-DAC leg switches
 proc switch_row {model} {
-    set build [expr {[string match pfet* $model] ? "multi_row" : "row_of"}]
-    set row [$build [concat [pick X* [list is_on legp $model]] [pick X* [list is_on inp_r $model]] \
-        [pick X* [list is_on prep $model]]]]
-    lappend row {*}[$build [concat [pick X* [list is_on pren $model]] [pick X* [list is_on inn_r $model]] \
-        [pick X* [list is_on legn $model]]]]
+    set row [row_of [concat [pick X* [list is_on inp_r $model]] [pick X* [list is_on legp $model]]]]
+    lappend row {*}[row_of [concat [pick X* [list is_on legn $model]] [pick X* [list is_on inn_r $model]]]]
     lappend row {*}[row_of [pick X* [list is_model $model]]]
     return $row
 }
@@ -362,19 +320,6 @@ proc chain_units {names} {
     }
     return $units
 }
-# The dummy switches' gate resistors go beside the OTA's sense resistors, whose length they share
-proc is_gate_resistor {name} {
-    expr {[is_model res_high_po $name] && [string match in_en*_g? [lindex [nets_of $name] 0]]}
-}
-set gate_names [pick X* is_gate_resistor]
-set gate_l [param [lindex $gate_names 0] L]
-set gate_units [list {VSS VSS}]
-foreach name $gate_names {
-    lappend gate_units [lrange [nets_of $name] 0 1]
-    set ::taken($name) 1
-}
-lappend gate_units {VSS VSS}
-
 set res_names [pick X* {is_model res_high_po}]
 set chains {}
 for {set i 0} {$i < [llength $res_names]} {incr i 10} {
@@ -501,15 +446,13 @@ set gap [u 0.8]
 proc build_item {item} {
     switch [lindex $item 0] {
         mos { return [mos_finger {*}[lrange $item 1 end]] }
-        mosm { return [mos_multi {*}[lrange $item 1 end]] }
         res { return [res_array {*}[lrange $item 1 end]] }
     }
 }
 set rows [list \
     [list logic_p p $logic_p] [list logic_n n $logic_n] [list switch_p p $switch_p] [list switch_n n $switch_n] \
     [list resistors r [list [list res 1 $res_l $res_units]]] \
-    [list ota_resistors r [list [list res 0.35 $sense_l $sense_units] [list res 1 [param x1.XR1 L] $zero_units] \
-        [list res 0.35 $gate_l $gate_units]]] \
+    [list ota_resistors r [list [list res 0.35 $sense_l $sense_units] [list res 1 [param x1.XR1 L] $zero_units]]] \
     [list ota_p p $ota_p] [list quad_upper n $quad_upper] [list quad_lower n $quad_lower] [list ota_n n $ota_n] \
     [list resonator_n n $resonator_n] [list resonator_p p $resonator_p]]
 
@@ -577,11 +520,9 @@ foreach row $placed {
 }
 # Columns stand over the rows near their own stubs, apart from every column whose channels overlap.
 # The loop's signal nets keep 2 um from their neighbours, so the two sides couple little.
-# The dummy switches' gate nets are among them, because their gates follow the virtual ground at the crossover.
 set quiet [u 0.8]
 set signal [u 2.0]
-set signal_nets {OTA_OUTP OTA_OUTN legp legn inp_r inn_r prep pren CM_OUT CM_IN x1_sense x1_tail
-    in_en_gp in_en_gn in_en_b_gp in_en_b_gn}
+set signal_nets {OTA_OUTP OTA_OUTN legp legn inp_r inn_r prep pren CM_OUT CM_IN x1_sense x1_tail}
 # The two plates of a capacitor keep 6 um between their columns, with others in between
 set plates [dict create]
 foreach name $cap_names {

@@ -18,14 +18,8 @@ def mim(properties):
     return loop.mim_value(width, length) * schematic.number(properties, "MF")
 
 
-# The dummy switches' gate resistors, which are no part of the loop's R
-GATE_RESISTORS = {"R61", "R62", "R63", "R64"}
-
-
 def test_resistor_units():
-    resistors = schematic.devices(XSCHEM / "ct_integrator.sch", RES)
-    assert GATE_RESISTORS <= set(resistors)
-    units = {name: properties for name, properties in resistors.items() if name not in GATE_RESISTORS}
+    units = schematic.devices(XSCHEM / "ct_integrator.sch", RES)
     assert len(units) == 6 * loop.R_UNITS
     for properties in units.values():
         assert schematic.number(properties, "W") == 1.0
