@@ -204,9 +204,10 @@ run that covers the fix, and "not built yet" means that the covering part is on 
    * - R32. The CT integrator's switches read 1.12 % of R at ss_cold (leg switch 1146 Ohm at 0.84 V, input and S_pre
        switches about 930 Ohm), against 0.2 %.
      - serious
-     - Leg and dummy switches are about six times wider, S_pre's PMOS matches a leg switch, and a resistor per side
-       lets each dummy switch's gate follow its channel, which keeps the CT OTA's bandwidth.
-     - ct_switch_resistance at the three corners, and ct_ac on the extracted core.
+     - Not mended. Six times wider switches met the row and kept the CT OTA's bandwidth, but loaded DACON so that
+       it lagged the bit by 0.35 ns at the end of a forced pulse, so they were taken out (not built yet).
+     - ct_switch_resistance at the three corners (pending), and the impulse bench for any new drive of the select
+       gates.
    * - R33. The skew bench's 1010 window ended 8 ns after a change of the bit and read the DAC line's settling tail
        as skew, +14.5 ps of it at ff_hot.
      - minor

@@ -288,7 +288,8 @@ Switches too weak at mid-rail
    At 1.62 V and -40 C the input dummy, R-DAC leg and S_pre switches read up to 1.12 % of R, against 0.2 %. The LVT
    NMOS fades above about 0.85 V under body effect, so the PMOS carries 0.9 V alone. Tying the NMOS body to its
    source would forward-bias an off switch, and a native NMOS leaks microamps at ff_hot when off. Both devices were
-   widened about six times (NMOS 56/0.15, PMOS 154/0.35), with the select gates scaled to match.
+   widened about six times (NMOS 56/0.15, PMOS 154/0.35), with the select gates scaled to match, which met the row
+   at every corner and crossing (at most 0.172 % of R).
 
 Wide switches slowed the CT OTA
    The first widening cut the CT OTA's unity-gain frequency at ff_hot to 88 MHz, because each conducting dummy switch
@@ -313,3 +314,12 @@ Skew window read the DAC line's settling tail
 Latch state in an operating point
    With CLK held low, the comparator's retiming latch holds either state, and an operating point at ff_hot left it at
    0 despite a nodeset. The feedback factor bench drives the bit itself and checks every level before it reads.
+
+Wide switches and the DACON edge
+   With the switches six times wider, DACON drives six times more gate than before. In the CI run of commit 233eeaa
+   the impulse bench found that at the end of the forced pulse the bit left the legs 0.35 ns before DACON did, so
+   the legs swung to the opposite reduced reference (+119 mV against -117 mV) for that time before they returned to
+   VTP and VTN, and the bench refused the record. DACON and the bit must reach the select gates together, as they
+   did before the widening. The wide switches were taken out of the tree and kept on the branch switch-wide, and the
+   switch row went back on the pending list. Any new widening needs DACON, PRER and the bit driven alike, and the
+   impulse bench run with it.

@@ -117,28 +117,28 @@ sees a later edge still (next section).
 
 ### After the run of 22e4349
 
-Four block targets were worked after that run. The figures below come from `signoff sim` runs of single benches on
+Four block targets were worked after that run, and three of the changes are in this tree. The figures below come from `signoff sim` runs of single benches on
 the tree named in each row, on the extracted CT integrator with the schematics of the other cells, unless the row
 says schematic.
 
 | Change | Row | Before (CI run of 22e4349) | After (`signoff sim`) |
 |---|---|---|---|
-| Leg, dummy and S_pre switches about six times wider, a gate resistor per dummy switch side | ct_switch_resistance (% of R, tt / ss_cold / ff_hot) | 0.218 / 1.119 / 0.131 | 0.062 / 0.172 / 0.038 |
-| same | ct_pm_dm, ct_pm_cm (deg, tt and ff_hot) | 69.3, 70.7 and 73.1, 75.4 | 70.3, 70.6 and 73.9, 75.2 |
-| same | ct_ota_ugf (MHz, tt / ff_hot) | 133.7 / 107.2 | 126.4 / 102.3 |
-| same | rdac_skew (ps, 3 samples at tt, old windows) | -4.1 to -0.9 | -26.0 to -13.3 |
-| same | testmode (codes, tt) | 0 | 0 |
 | a2' designed for the measured loop delay, C-DAC 75.2 fF with 9.99 fF steps | conversion (% FS at -0.5, 0, +0.5, tt) | 0, 0, -1 | 0, 0, -1 |
 | same | impulse (% of V_RT, tt) | 1.53 | 2.06 |
 | C_g drawn at 9.77 fF for its wiring | g on the extracted core | 0.00772 | 0.00711 (design 0.0071) |
 | New bench, schematic | sc_feedback_factor (tt / ss_cold / ff_hot) | | 0.510 / 0.513 / 0.524 (pending) |
 | Skew windows on held bits | rdac_skew (ps, nominal, tt / ss_cold / ff_hot) | -5.45 / -11.92 / +14.50 with the old windows | -3.72 / -5.03 / -7.95 |
 
-The switch rows come from the tree of commit 7d0dcf6, the a2', impulse and g rows from 72112bb, and the feedback
-factor and skew window rows from 3be4cce, where both windows were read on the same records, before the switches
-were widened. The new switches make
-BIT, BITB and DACON drive about six times more gate, so the driver's edges and the loop delay are checked again by
-the whole sign-off.
+The a2', impulse and g rows come from the tree of commit 72112bb, and the feedback factor and skew window rows
+from 3be4cce, where both windows were read on the same records.
+
+The fourth change widened the input, leg and S_pre switches about six times, with a gate resistor per dummy switch
+side. It met the switch row at every corner (0.062, 0.172 and 0.038 % of R at tt, ss_cold and ff_hot, and at most
+0.129 % at the crossings) and kept the CT OTA at 102.3 MHz at ff_hot, but in the CI run of commit 233eeaa the
+impulse bench found that DACON, which now drives six times more gate, leaves 0.35 ns after the bit at the end of the
+forced pulse, so the legs carry a full-size pulse of the wrong sign for that time. The change was taken out again
+(it is kept on the branch switch-wide), and the switch row is back on the pending list (design failures,
+"Wide switches and the DACON edge").
 
 The loop delay that the SC stage sees is measured on the conversion records by splitting each cycle's step of y1
 between the old and the new bit (`python3 -m olesig.loopdelay RECORD VDD --sample-lag NS`, with the lag of PHI1E
@@ -236,13 +236,11 @@ The leg columns and the R-DAC chains' joints keep 8 um from the OTA's inner nets
 sense, because closer wiring read as R-DAC skew (design failures, "Skew as charge on the extracted core"). A 24 fF
 MIM across each R_pre (C27, C28) supplies the charge of the drawn R_pre line during the precharge of the RC test.
 
-The switches of the input, the legs and S_pre are wide (NMOS 56/0.15 in single fingers, PMOS 154/0.35 in 11 fingers
-with shared diffusion), and each dummy input switch half takes its gate through a 31 kOhm poly resistor drawn
-beside the OTA's sense resistors. The cell is 525.1 um by 271.9 um. Magic's full rules and the kit's KLayout deck
-find no error, and LVS matches 177 devices and 30 ports (`signoff run signoff/ct_integrator.toml --only drc,lvs`
-on the tree of the switch change). The picture comes from `make layout-picture`. Extraction is capacitance only.
-Before the switches were widened, each C_g carried about 2 fF of wiring, of which 1.35 fF remains in differential
-mode, and C_int read 1565 fF differential with 67 fF of wiring. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
+The cell is 271.7 um by 497.8 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 197
+devices and 30 ports (`signoff run signoff/ct_integrator.toml --only drc,lvs` on the tree of commit 72112bb). The
+picture comes from `make layout-picture`. Extraction is capacitance only. Each C_g carries about 2 fF of wiring, of
+which 1.35 fF remains in differential mode, so the MIM is drawn at 9.77 fF, and C_int reads 1565 fF differential
+with 67 fF of wiring. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
 virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF across each 10.7 fF C_g.
 
 ## Benches
