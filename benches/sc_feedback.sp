@@ -62,7 +62,8 @@ cwd dacon 0 30f
 cwp prer 0 30f
 cwo dout 0 100f
 
-* resonator capacitor C_g, on the CT virtual ground in PHI2
+* resonator capacitor C_g, on the CT virtual ground in PHI2. A copy of the C_g branch of ct_integrator with its
+* switch sizes, and the MIM still at its size before the 9.77 fF resize (2.158 um, about 10.7 fF).
 xgsp1 outp phi1 cgp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xgsp2 outp phi1b cgp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xgsp3 vcm phi2 cgp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
