@@ -68,7 +68,10 @@ rphi2eb phi2eb_source phi2eb 200
 xct vdd 0 ibias ib_sc inp inn vcm vrefp vrefn vtp vtn outp outn x2p x2n phi1 phi1b phi2 phi2b
 + bit bitb dacon prer in_en t_swap res_en aop aon cmo cmi ct_integrator
 
-* next stage, as the top level connects it
+* next stage, as the top level connects it. Its netlists are part of this bench, so that a configuration that
+* lists only the drawn core still loads it; where the SC cells are listed, signoff supplies them instead.
+.include $ROOT/build/netlist/sc_ota.spice
+.include $ROOT/build/netlist/sc_integrator.spice
 xsc vdd 0 ib_sc outp outn x2p x2n vcm vrefp vrefn phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkr
 + bit bitb cdac_en pass trim0 trim1 trim2 sc_integrator
 
