@@ -89,27 +89,26 @@ main: setup all
 timing: setup all
 	$(PYTHON) -m olesig.timing --cycles 100 --out build/timing
 
-# Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed.
-# Each bench is a stream of its own, so `make -j7 crossed` runs the benches side by side; the corners of one
-# bench run one after another, because they share its run folder.
+# Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed. Every
+# bench and corner is a run of its own with its own folder, so `make -j7 crossed` runs them side by side.
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_high ff_hot_rc_low
 CROSSED_BENCHES := ct_ac ct_switch sc_ac sc_feedback comparator clock_gen rdac_skew
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),$(bench).$(corner)))
 CROSSED_SUMMARY ?= build/crossed/summary.txt
 crossed: all
 	$(MAKE) crossed-runs
 
-crossed-runs: $(CROSSED_BENCHES:%=crossed-%)
-	cat $(CROSSED_BENCHES:%=build/crossed/%.summary) | tee $(CROSSED_SUMMARY)
+crossed-runs: $(CROSSED_RUNS:%=crossed-%)
+	cat $(CROSSED_RUNS:%=build/crossed/%.summary) | tee $(CROSSED_SUMMARY)
 
 crossed-%:
 	@mkdir -p build/crossed
-	@for corner in $(CROSSED_CORNERS); do \
-	  signoff sim records/crossed.toml $* --corner $$corner > build/crossed/$*.$$corner.log 2>&1 \
-	    || echo "$* $$corner: failed, see build/crossed/$*.$$corner.log"; \
-	  cat build/signoff/crossed.sim.$*/spec/$*/*/run.log build/signoff/crossed.sim.$*/spec/$*/*/post.log \
-	    > build/crossed/$*.$$corner.run.log 2>/dev/null; \
-	  echo "$* $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$*.$$corner.run.log | tr -d ' ' | tr '\n' ' '); \
-	done > build/crossed/$*.summary
+	@run=$*; bench=$${run%%.*}; corner=$${run#*.}; out=build/crossed/run/$$run; \
+	signoff sim records/crossed.toml $$bench --corner $$corner --out $$out > build/crossed/$$run.log 2>&1 \
+	  || echo "$$bench $$corner: failed, see build/crossed/$$run.log"; \
+	cat $$out/spec/$$bench/*/run.log $$out/spec/$$bench/*/post.log > build/crossed/$$run.run.log 2>/dev/null; \
+	echo "$$bench $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$$run.run.log | tr -d ' ' | tr '\n' ' ') \
+	  > build/crossed/$$run.summary
 
 clean:
 	rm -rf build

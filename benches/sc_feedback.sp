@@ -13,10 +13,9 @@ rrefp refp0 vrefp 50
 vrefn0 refn0 0 0.4
 rrefn refn0 vrefn 50
 
-* 10 uA bias, sunk by an NMOS mirror as in the CT block
-ibias vdd nref 10u
-xbias1 nref nref vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xbias2 ib nref vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* 10 uA bias into the CT integrator, whose mirror sinks the SC stage's bias (IB_SC)
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
 
 * CLK low through 50 Ohm
 vclk clk0 0 0
@@ -46,7 +45,7 @@ rbit bit0 bit 1k
 vbitb bitb0 0 {vdd}
 rbitb bitb0 bitb 1k
 
-xdut vdd vss ib inp inn outp outn vcm vrefp vrefn phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkr
+xdut vdd vss ib_sc inp inn outp outn vcm vrefp vrefn phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkr
 + bit bitb high low trim_a trim_b trim_c sc_integrator
 
 * comparator as the load on x2, its own outputs on the R-DAC decode and pad loads
@@ -62,18 +61,14 @@ cwd dacon 0 30f
 cwp prer 0 30f
 cwo dout 0 100f
 
-* resonator capacitor C_g, on the CT virtual ground in PHI2. A copy of the C_g branch of ct_integrator with its
-* switch sizes, and the MIM still at its size before the 9.77 fF resize (2.158 um, about 10.7 fF).
-xgsp1 outp phi1 cgp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xgsp2 outp phi1b cgp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xgsp3 vcm phi2 cgp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xgsp4 vcm phi2b cgp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xcgp vcm cgp sky130_fd_pr__cap_mim_m3_1 W=2.158 L=2.158 MF=1 m=1
-xgsn1 outn phi1 cgn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xgsn2 outn phi1b cgn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xgsn3 vcm phi2 cgn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xgsn4 vcm phi2b cgn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xcgn vcm cgn sky130_fd_pr__cap_mim_m3_1 W=2.158 L=2.158 MF=1 m=1
+* The CT integrator loads x2 with its C_g branch and sinks the SC bias. S_pre holds its y1 at zero with the
+* legs on VTP and VTN, because the bench drives the SC input itself, and RES_EN switches C_g with the clock
+* as in run mode.
+xct vdd vss ibias ib_sc vcm vcm vcm vrefp vrefn vcm vcm y1p_ct y1n_ct outp outn phi1 phi1b phi2 phi2b
++ low high low high low low high y1p_ct y1n_ct cm_ct cm_ct ct_integrator
+cw_y1p_ct y1p_ct 0 25f
+cw_y1n_ct y1n_ct 0 25f
+cw_ib ib_sc 0 30f
 
 * The summing nodes and CMC hold their level as charge in run mode, which an operating point can't see. Each
 * gets a 1 GOhm path for DC only: across Cf2 its pole sits at 0.2 kHz, and CMC sits VCM - VBC under the

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 below comes with a concrete failing case, worked from the DT prototype's difference equations, the kit's model
 files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
 waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn, and R29 to R33 when the drawn
-circuit was read against its loop design and its block targets. The last column names the test or
+circuit was read against its loop design and its block targets. The review of the drawn core added R34 to R40, of
+which R35 is built so far, and R41 was found while the benches were read against the cells. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -214,3 +215,19 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - Both windows start and end on a bit held for a whole cycle, with equal length and equal numbers of ones and
        zeros.
      - The skew measurement's tests (a settling tail that the old windows misread) and rdac_skew.
+   * - R35. The drawn core's configuration listed the SC integrator and its OTA only because ct_ac loads the core
+       with them, so its phase margin row was held to the schematic ("sc_integrator has no layout yet").
+     - serious
+     - The load is bench material. ct_ac includes the SC netlists itself, signoff supplies the listed cells in their
+       place in the modulator's configuration, and the drawn core's configuration lists only ct_integrator and the
+       OTA that its LVS needs.
+     - ``signoff run signoff/ct_integrator.toml`` (SIGNOFF PASS, ct_pm_cm on the extracted core), and ct_ac in the
+       modulator's configuration with the same figures.
+   * - R41. sc_settle, sc_swing and sc_feedback carried their own copy of the C_g branch and of the CT bias mirror.
+       The copy had drifted from the cell: 10.7 fF instead of 9.77 fF, 1 and 2 um switches instead of 0.42 um, and
+       the far plate on VCM instead of the CT virtual ground.
+     - minor
+     - The three benches instantiate the ct_integrator cell (its extracted layout in the sign-off), held at zero by
+       S_pre with C_g switched by the clock as in run mode, and take the SC bias from its IB_SC.
+     - sc_settle, sc_swing and sc_feedback.
+

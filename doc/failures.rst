@@ -323,3 +323,10 @@ Wide switches and the DACON edge
    did before the widening. The wide switches were taken out of the tree and kept on the branch switch-wide, and the
    switch row went back on the pending list. Any new widening needs DACON, PRER and the bit driven alike, and the
    impulse bench run with it.
+
+Stale copies of the C_g branch in the SC benches
+   sc_settle, sc_swing and sc_feedback loaded x2 with their own copy of the CT integrator's C_g branch and biased
+   the SC stage with a copy of its bias mirror. The copy kept the MIM from before the 9.77 fF resize, switches two
+   and five times wider than the cell's, and its far plate on VCM instead of the CT virtual ground. The benches now
+   instantiate ct_integrator itself, held at zero by S_pre with C_g switched by the clock, and the figures moved by
+   less than their last printed digit where they were compared (sc_feedback at the three corners).

@@ -156,46 +156,38 @@ S4 is unchanged and the row is on the pending list (design failures, "SC feedbac
 
 ## Crossed corners
 
-Each block's shortest bench was run once outside CI (`make crossed`) at the crossings that the specification's
+Each block's shortest bench is run once outside CI (`make -j7 crossed`) at the crossings that the specification's
 ranges allow, on the extracted CT integrator and the schematics of the other cells. The locked corners stay as they
-are. The first pass, on the circuits of commit f140101, found four misses:
+are. The table comes from that target on the tree of commit d5d7211, whose cells are those of this tree (the
+sc_feedback column from the run after its load became the CT integrator cell, design review R41). Every figure is
+nominal, with no mismatch sample.
 
-| Corner | ct_ac PM DM / CM (deg) | CT OTA gain (dB) / UGF (MHz) | sc_ac gain (dB) / PM (deg) | Comparator decision at 1 mV (ns) | Non-overlap (ns) / phi2 (ns) / t_d (ns) | rdac_skew (ps) |
-|---|---|---|---|---|---|---|
-| ss, 1.62 V, 125 C | 70.0 / 58.1 | 73.9 / 80 | 68.2 / 86.3 | 0.93 | 0.66 / 11.71 / 4.87 | 99.6 |
-| ff, 1.98 V, -40 C | 73.4 / 61.4 | 77.0 / 116 | 77.1 / 74.2 | 0.48 | 0.36 / 12.05 / 1.86 | not run |
-| sf, 1.8 V, -40 C | 73.5 / 62.3 | 76.7 / 116 | 75.9 / 75.7 | 0.68 | 0.51 / 11.85 / 2.65 | not run |
-| sf, 1.8 V, 125 C | 69.9 / 59.6 | 72.9 / 82 | 70.4 / 80.1 | 0.65 | 0.48 / 11.92 / 3.50 | not run |
-| fs, 1.8 V, -40 C | 72.8 / 59.4 | 77.1 / 113 | 77.5 / 77.5 | 0.67 | 0.47 / 11.94 / 2.60 | not run |
-| fs, 1.8 V, 125 C | 69.7 / 56.9 | 74.6 / 81 | 71.4 / 80.8 | 0.69 | 0.49 / 11.93 / 3.42 | not run |
-| ss, 1.62 V, -40 C, high R and C | 79.3 / 64.3 | 76.9 / 108 | 74.3 / 84.8 | 1.01 | 0.71 / 11.61 / 3.88 | not run |
-| ff, 1.98 V, 125 C, low R and C | 66.6 / 54.4 | 73.5 / 90 | 72.0 / 77.0 | 0.51 | 0.38 / 12.06 / 2.56 | not run |
+| Corner | ct_ac PM DM / CM (deg) | CT OTA gain (dB) / UGF (MHz) | sc_ac gain (dB) / PM (deg) | Comparator at 1 mV (ns) | Non-overlap / phi2 / t_d (ns) | rdac_skew / wander (ps) | ct_switch (% of R) | sc_feedback |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 69.0 / 75.0 | 73.9 / 106.8 | 71.0 / 76.3 | 0.93 | 0.66 to 0.68 / 11.72 / 3.07 | -4.8 / 0.18 | 0.372 | 0.516 |
+| ff, 1.98 V, -40 C | 70.0 / 68.0 | 77.0 / 163.9 | 79.6 / 63.0 | 0.48 | 0.36 to 0.37 / 12.05 / 2.81 | -1.7 / 0.20 | 0.124 | 0.510 |
+| sf, 1.8 V, -40 C | 71.0 / 70.8 | 76.7 / 164.1 | 78.8 / 64.0 | 0.68 | 0.51 to 0.52 / 11.86 / 3.46 | -3.7 / 0.63 | 0.283 | 0.534 |
+| sf, 1.8 V, 125 C | 68.2 / 74.4 | 72.9 / 109.2 | 73.0 / 71.0 | 0.65 | 0.48 to 0.49 / 11.93 / 3.18 | -2.9 / 0.16 | 0.235 | 0.525 |
+| fs, 1.8 V, -40 C | 70.5 / 67.1 | 77.1 / 157.6 | 80.2 / 65.6 | 0.67 | 0.47 to 0.48 / 11.95 / 2.78 | -2.0 / 2.36 | 0.222 | 0.507 |
+| fs, 1.8 V, 125 C | 67.9 / 71.3 | 74.6 / 107.8 | 74.0 / 71.2 | 0.69 | 0.49 to 0.50 / 11.94 / 2.53 | -7.9 / 0.12 | 0.201 | 0.507 |
+| ss, 1.62 V, -40 C, high R and C | 81.0 / 75.2 | 76.9 / 177.0 | 77.2 / 72.1 | 1.01 | 0.71 to 0.73 / 11.62 / 4.83 | -4.5 / 0.11 | 0.839 | 0.534 |
+| ff, 1.98 V, 125 C, low R and C | 63.1 / 66.4 | 73.5 / 116.9 | 74.3 / 67.3 | 0.51 | 0.38 to 0.39 / 12.06 / 2.15 | -0.1 / 0.22 | 0.175 | 0.497 |
 
-The CT common-mode margin fell to 54.4 deg at ff, 1.98 V, 125 C with low R and C, the retiming delay to 1.86 ns at
-ff, 1.98 V, -40 C, and the SC OTA's gain to 68.2 dB at ss, 1.62 V, 125 C. The skew read 100 ps at ss, 1.62 V,
-125 C, and the CT OTA's unity-gain frequency stayed under 100 MHz at every hot crossing.
+Every row that these benches judge and that is met at the locked corners holds at every crossing.
+The lowest margins are the CT differential margin of 63.1 deg at ff, 1.98 V, 125 C with low R and C, the SC phase
+margin of 63.0 deg at ff, 1.98 V, -40 C, and the retiming delay of 2.15 ns at the same fast, hot crossing. The
+skew stays within 8 ps of zero. Two block targets that already miss at the locked corners miss here too, and both
+stay on the pending list: the switch resistance (0.84 % of R at ss, 1.62 V, -40 C with high R and C, where the leg
+switch sits at mid-rail) and the feedback factor (0.497 to 0.534 against 0.54).
 
-Each of those blocks was mended (design failures, "Retiming delay over the crossed corners", "SC OTA gain at the
-hot, slow crossing", "CT OTA unity-gain frequency at the hot corners" and "Skew as charge on the extracted core"),
-and the benches were run again at the crossings with `signoff sim`:
-
-| Corner | ct_ac PM DM / CM (deg), UGF (MHz) | sc_ac gain (dB) / PM (deg) | t_d (ns) | rdac_skew (ps) / wander (ps) |
-|---|---|---|---|---|
-| ss, 1.62 V, 125 C | 69.3 / 74.1, 107.7 | 71.0 / 76.3 | 3.07 | -7.7 / 0.17 |
-| ff, 1.98 V, -40 C | 70.0 / 68.0, 163.9 | 79.6 / 63.0 | 2.81 | -4.6 / 0.21 |
-| sf, 1.8 V, -40 C | 71.0 / 70.8, 164.1 | 78.8 / 64.0 | 3.46 | -4.5 / 0.61 |
-| sf, 1.8 V, 125 C | 68.5 / 73.8, 110.0 | 73.0 / 71.0 | 3.18 | -5.2 / 0.16 |
-| fs, 1.8 V, -40 C | 70.5 / 67.1, 157.6 | 80.2 / 65.6 | 2.78 | +4.7 / 1.78 |
-| fs, 1.8 V, 125 C | 68.2 / 70.6, 108.7 | 74.0 / 71.2 | 2.53 | -10.2 / 0.11 |
-| ss, 1.62 V, -40 C, high R and C | 81.0 / 75.2, 177.0 | 77.2 / 72.1 | 4.82 | +36.4 / 0.11 |
-| ff, 1.98 V, 125 C, low R and C | 63.4 / 65.9, 117.8 | 74.3 / 67.3 | 2.14 | -8.7 / 0.21 |
-
-Every figure there meets its row. The skew is closest to its limit at ss, 1.62 V, -40 C with high R and C (36.4 ps
-against 40 ps). The ct_ac figures at the hot crossings come from the resized OTA before the 24 fF R_pre capacitors were
-added, and those at the cold crossings from commit 811c612. The skew figures come from the nominal netlist of
-commit 22e4349, without mismatch samples. The two crossings that missed and that the
-kit's corners can express are now rows of the sign-off: clock_retiming_delay_cold (ff, 1.98 V, -40 C, through
-ff_hot with `at = {temp = -40}`) and sc_ota_gain_hot (ss, 1.62 V, 125 C, through ss_cold with `at = {temp = 125}`).
+The first pass, on the circuits of commit f140101, missed four ways: the CT common-mode margin fell to 54.4 deg at
+ff, 1.98 V, 125 C with low R and C, the retiming delay to 1.86 ns at ff, 1.98 V, -40 C, the SC OTA's gain to
+68.2 dB at ss, 1.62 V, 125 C, and the skew read 100 ps at ss, 1.62 V, 125 C, with the CT OTA's unity-gain frequency
+under 100 MHz at every hot crossing. Each block was mended (design failures, "Retiming delay over the crossed
+corners", "SC OTA gain at the hot, slow crossing", "CT OTA unity-gain frequency at the hot corners" and "Skew as
+charge on the extracted core"). The two crossings that missed and that the kit's corners can express are rows of
+the sign-off: clock_retiming_delay_cold (ff, 1.98 V, -40 C, through ff_hot with `at = {temp = -40}`) and
+sc_ota_gain_hot (ss, 1.62 V, 125 C, through ss_cold with `at = {temp = 125}`).
 
 ## Sign-off
 
@@ -214,7 +206,7 @@ still has rows on the pending list, `signoff/pending`, which CI prints.
 | `make check` | Builds everything from source, runs the tests and then `signoff run` whole on each configuration in `signoff/`. CI runs this through `.ci/run`, which also prints the sum of the sign-off's run times |
 | `make layout` | Draws `build/layout/ct_integrator.gds` with Magic in about 4 s (also part of `make all`); `make layout-picture` renews `doc/ct_integrator_layout.png` |
 | `make timing` | Runs the conversion deck cut to 100 clock cycles at tt and prints its CPU seconds a cycle |
-| `make crossed` | Runs each block's shortest bench once at the crossed corners of `records/crossed.toml` (outside CI), with the logs in `build/crossed` |
+| `make -j7 crossed` | Runs each block's shortest bench once at the crossed corners of `records/crossed.toml` (outside CI), each run in its own folder, with the logs and `summary.txt` in `build/crossed` |
 
 `make main` and `make check` start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The
 tools themselves are ngspice 45 (with its Verilator shim for d_cosim), xschem, Magic, Netgen, KLayout, Verilator,
@@ -251,14 +243,14 @@ integrator with the schematics of the other cells.
 
 | Bench | What it simulates | Rows | Clock cycles | Time of one run in CI |
 |---|---|---|---|---|
-| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 182 to 404 s |
+| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator, whose netlists the deck includes as its own | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 182 to 404 s |
 | ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | 14 to 36 s |
 | ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 170 to 179 s |
 | ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | 129 to 221 s |
 | sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain, sc_ota_gain_hot | | 1 to 2 s |
-| sc_feedback | SC integrator held in the integrating phase by clock_gen, with the comparator and C_g switches on x2, AC current into the outputs at TRIM 0 and 7 | sc_feedback_factor | | about 35 s (`signoff sim`) |
-| sc_settle | SC integrator driven by clock_gen and loaded by the comparator, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 327 s |
-| sc_swing | SC integrator with clock_gen, comparator and C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | 449 to 564 s |
+| sc_feedback | SC integrator held in the integrating phase by clock_gen, with the comparator and the CT integrator's C_g on x2, AC current into the outputs at TRIM 0 and 7 | sc_feedback_factor | | about 35 s (`signoff sim`) |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator and the CT integrator's C_g, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 327 s |
+| sc_swing | SC integrator with clock_gen, comparator and the CT integrator's C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | 449 to 564 s |
 | comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 126 to 194 s |
 | comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | 8 to 30 s |
 | clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay, clock_retiming_delay_cold | 8 | 73 to 82 s |
