@@ -158,8 +158,8 @@ S4 is unchanged and the row is on the pending list (design failures, "SC feedbac
 
 Each block's shortest bench is run once outside CI (`make -j7 crossed`) at the crossings that the specification's
 ranges allow, on the extracted CT integrator and the schematics of the other cells. The locked corners stay as they
-are. The table comes from that target on the tree of commit d5d7211, whose cells are those of this tree (the
-sc_feedback column from the run after its load became the CT integrator cell, design review R41). Every figure is
+are. The table comes from that target on the tree of commit d5d7211, whose cells are those of this tree, and the
+sc_feedback column from commit addc92e, where that bench's load became the CT integrator cell (design review R41). Every figure is
 nominal, with no mismatch sample.
 
 | Corner | ct_ac PM DM / CM (deg) | CT OTA gain (dB) / UGF (MHz) | sc_ac gain (dB) / PM (deg) | Comparator at 1 mV (ns) | Non-overlap / phi2 / t_d (ns) | rdac_skew / wander (ps) | ct_switch (% of R) | sc_feedback |
