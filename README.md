@@ -229,7 +229,13 @@ sense, because closer wiring read as R-DAC skew (design failures, "Skew as charg
 MIM across each R_pre (C27, C28) supplies the charge of the drawn R_pre line during the precharge of the RC test.
 
 The cell is 271.7 um by 497.8 um. Magic's full rules and the kit's KLayout deck find no error, and LVS matches 197
-devices and 30 ports (`signoff run signoff/ct_integrator.toml --only drc,lvs` on the tree of commit 72112bb). The
+devices and 30 ports. The drawn core has a sign-off of its own, `signoff/ct_integrator.toml`, which lists only the
+core and the OTA that its LVS takes from the schematic. Its stability bench, ct_ac, loads the core with the SC
+integrator as bench material (the deck includes the SC netlists itself), so the CT phase margin row is judged on the
+extracted core. `signoff run signoff/ct_integrator.toml` on the tree of commit d5d7211 ended SIGNOFF PASS, with DRC,
+LVS, extraction, the planted layout fault and the row all passing: the common-mode margin read 70.7, 66.0 and
+75.4 deg at tt, ss_cold and ff_hot, the same figures to the last digit as ct_ac in the modulator's configuration,
+where signoff supplies the SC cells in place of the included netlists. The
 picture comes from `make layout-picture`. Extraction is capacitance only. Each C_g carries about 2 fF of wiring, of
 which 1.35 fF remains in differential mode, so the MIM is drawn at 9.77 fF, and C_int reads 1565 fF differential
 with 67 fF of wiring. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
