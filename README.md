@@ -25,134 +25,82 @@ DOUT = driver output
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of `.ci/run` on commit f140101 in a fresh clone. The CT
-integrator is its extracted layout (Magic, capacitance only) in every bench, and the other cells are schematics
-with estimated wire loads (kit transistors, resistors and capacitors with junction areas, the sequencer in
-d_cosim). Nothing here comes from a model. The skew samples at ss_cold and ff_hot come from `signoff sim` runs of
-the same circuits, because that CI run sampled the skew at tt only. The margin is the distance from the worst figure
-to its limit.
+Every figure below comes from the whole `signoff run` of `.ci/run` on commit 5a0ff8e in a fresh clone with an
+empty HOME and nothing else on the machine. The CT integrator is its extracted layout (Magic, capacitance only) in
+every bench, and the other cells are schematics with estimated wire loads (kit transistors, resistors and capacitors
+with junction areas, the sequencer in d_cosim). signoff labels these rows "schematic", because the other cells are.
+Nothing here comes from a model. The margin is the distance from the worst figure to its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Under mismatch (tt) | Margin |
 |---|---|---|---|---|---|---|
-| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | +1, 0, -1 | +1, 0, -1 | 0, 0, 0 |  | 1 |
+| conversion_typical, conversion (% FS, at -0.5, 0, +0.5) | -2 to 2 | 0, 0, -1 | +1, 0, -1 | 0, 0, 0 |  | 1 |
 | conversion_mismatch (% FS, at 0, 3 samples) | -2 to 2 |  |  |  | 0, 0, 0 | 2 |
-| DT loop's own conversion figure (% FS, same window, RC and trim) |  | 0, +1, -1 | 0, +1, 0 | +1, +1, -1 |  |  |
-| power (mW) | at most 7 | 2.29 to 2.31 |  |  |  | 4.69 |
-| impulse (% of V_RT) | at most 5 | 2.84 |  |  |  | 2.16 |
-| startup (us) | at most 5 | 1.25 | 1.30 | 1.10 |  | 3.70 |
-| ct_pm_dm (deg) | at least 55 | 71.2 | 70.6 | 73.6 |  | 15.6 |
-| ct_pm_cm (deg) | at least 55 | 59.6 | 56.2 | 62.3 |  | 1.2 |
-| sc_pm (deg) | at least 55 | 78.3 | 81.3 | 80.3 |  | 23.3 |
-| sc_settle (ns, to 1 %) | at most 11 |  | 3.79 |  |  | 7.21 |
-| sc_settle_target (ns, to 1 %, block target) | at most 9 |  | 3.79 |  |  | 5.21 |
-| sc_settle_fine (ns, to 0.1 %, stretch) | at most 11 |  | 7.46 |  |  | 3.54 |
-| testmode (codes) | -2 to 2 | +2 | +2 | +3 | +2, +2, +2 | missed by 1 (pending) |
-| rdac_skew (ps, project row, 3 samples at each corner) | -40 to 40 | 27.4, 30.2, 34.3 | 11.7, 13.7, 19.8 (signoff sim) | 51.5, 55.9, 59.2 (signoff sim) | | pending |
-| rdac_wander (ps rms, project row, 3 samples at each corner) | at most 20 | 0.4, 0.6, 1.3 | 0.1, 0.1, 0.1 (signoff sim) | 0.5, 0.3, 0.3 (signoff sim) | | 18.7 |
+| DT loop's own conversion figure (% FS, same window, RC and trim) |  | 0, +1, 0 | +1, +1, 0 | +1, +1, -1 |  |  |
+| power (mW) | at most 7 | 2.31 |  |  |  | 4.69 |
+| impulse (% of V_RT) | at most 5 | 2.06 |  |  |  | 2.94 |
+| startup (us) | at most 5 | 1.25 | 1.30 | 1.17 |  | 3.70 |
+| ct_pm_dm (deg) | at least 55 | 69.3 | 69.9 | 73.1 |  | 14.3 |
+| ct_pm_cm (deg) | at least 55 | 70.7 | 66.0 | 75.4 |  | 11.0 |
+| sc_pm (deg) | at least 55 | 67.7 | 67.8 | 71.6 |  | 12.7 |
+| sc_settle (ns, to 1 %) | at most 11 |  | 4.22 |  |  | 6.78 |
+| sc_settle_fine (ns, to 0.1 %, stretch) | at most 11 |  | 5.74 |  |  | 5.26 |
+| testmode (codes) | -2 to 2 | 0 | 0 | +1 | 0, 0, 0 | 1 |
+| rdac_skew (ps, project row, 3 samples at each corner) | -40 to 40 | -5.1 to -1.4 | -8.3 to -0.6 | -9.9 to -5.0 |  | 30.1 |
+| rdac_wander (ps rms, project row, 3 samples at each corner) | at most 20 | 0.12 to 0.89 | 0.12 to 0.13 | 0.33 to 1.10 |  | 18.9 |
 | ct_ota_gain (dB, project row) | at least 70 | 76.1 | 76.6 | 73.8 |  | 3.8 |
-| ct_ota_ugf (MHz, project row) | at least 100 | 98 | 123 | 77 |  | pending |
-| sc_ota_gain (dB, project row) | at least 70 | 74.8 | 74.3 | 72.0 |  | 2.0 |
+| ct_ota_ugf (MHz, project row) | at least 100 | 133.7 | 170.1 | 107.2 |  | 7.2 |
+| ct_swing (V, project row) | at least 0.65 | 1.42 | 1.21 | 1.40 |  | 0.56 |
+| ct_switch_resistance (% of R, project row) | at most 0.2 | 0.218 | 1.119 | 0.131 |  | missed (pending) |
+| ct_offset (mV, 30 samples, project rows) | sigma at most 1.5, every sample within 4.5 |  |  |  | sigma 1.13, -3.41 to 1.87 | 0.37 |
+| sc_ota_gain (dB, project row) | at least 70 | 77.6 | 77.2 | 74.3 |  | 4.3 |
+| sc_ota_gain_hot (dB at ss, 1.62 V, 125 C, project row) | at least 70 |  | 71.0 |  |  | 1.0 |
+| sc_settle_target (ns, to 1 %, project row) | at most 9 |  | 4.22 |  |  | 4.78 |
+| sc_swing (V, project row) | at least 0.6 | 0.893 | 0.879 | 0.830 |  | 0.230 |
+| sc_feedback_factor (project row) | at least 0.54 | 0.509 | 0.512 | 0.522 |  | missed (pending) |
 | comparator_decision (ns at 1 mV, project row) | at most 2 | 0.65 | 1.01 | 0.51 |  | 0.99 |
 | comparator_kickback (mV, project row) | at most 2 | 0.03 | 0.17 | 0.03 |  | 1.83 |
+| comparator_offset (mV, 30 samples, project rows) | sigma at most 10, every sample within 30 |  |  |  | sigma 7.53, -15.53 to 15.92 | 2.47 |
 | clock_nonoverlap (ns, project rows) | 0.3 to 0.8 | 0.48 to 0.50 | 0.71 to 0.73 | 0.38 to 0.39 |  | 0.07 |
-| clock_phi2_width (ns, project row) | at least 11.2 | 11.93 | 11.61 | 12.06 |  | 0.41 |
-| clock_retiming_delay t_d (ns, project row) | 2 to 5 | 3.02 | 3.88 | 2.56 |  | 0.56 |
-| ct_offset (mV, 30 samples, project rows) | sigma at most 1.5, every sample within 4.5 | | | | sigma 1.09, -3.26 to 1.71 | 0.41 |
-| comparator_offset (mV, 30 samples, project rows) | sigma at most 10, every sample within 30 | | | | sigma 7.53, -15.53 to 15.92 | 2.47 |
+| clock_phi2_width (ns, project row) | at least 11.2 | 11.93 | 11.62 | 12.06 |  | 0.42 |
+| clock_retiming_delay t_d (ns, project rows) | 2 to 5 | 2.93 | 3.12 | 3.48, and 3.55 at -40 C |  | 0.93 |
 
-The conversion figure is the mean of 200 output bits (cycles 48 to 247, 16 cycles after the loop closes at the 32nd
-clock edge) minus the input, so one bit is 1 % of full scale. Every figure lies within 1 % of full scale of the DT
-loop's own figure for the same window, RC and trim code (`python3 -m olesig.loop`), which the row below the
-conversion gives. At ss_cold the first circuit gave +2 % at -0.5 and 0 with its single-rail retiming flop, and the
-dual-rail driver brings that to +1 and 0. No conversion run had a wrong decision (a bit against the sign of x2,
-where x2 is more than 10 mV from zero). |y1| stays under 0.44 V and |x2| under 0.34 V at ss_cold. The R-DAC edge
-came 3.50 to 3.69 ns after the clock in closed loop at tt, 4.64 to 4.92 ns at ss_cold and 2.94 to 3.09 ns at ff_hot.
+The drawn core's own configuration passed in the same run (SIGNOFF PASS): DRC, LVS, extraction, the planted
+layout fault, and ct_pm_cm on the extracted core with the figures above. The modulator's configuration ended
+SIGNOFF OPEN with 32 of its 44 rows met. The open rows are the two block targets marked pending above and the ten
+rows of the model and the sequencer's checks and flow, which are not built yet (`signoff/pending`).
 
-The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the prototype's full scale in
-that test. On the legs the forced pulse rose 4.10 ns and fell 4.24 ns after the clock, so it is 140 ps longer than
-a period. The sc_settle figures are the slower of the low and high MIM densities at ss, 1.62 V, -40 C.
+The conversion figure is the mean of 200 output bits (cycles 48 to 247, 16 cycles after the loop closes at the
+32nd clock edge) minus the input, so one bit is 1 % of full scale. Every figure lies within 1 % of full scale of
+the DT loop's own figure for the same window, RC and trim code (`python3 -m olesig.loop`), given in the row below
+it. No conversion run had a wrong decision (a bit against the sign of x2, where x2 is more than 10 mV from zero).
+The driver's output edge came 3.46 to 3.60 ns after the clock in closed loop at tt, 3.86 to 4.05 ns at ss_cold and
+3.84 to 4.03 ns at ff_hot, and the legs follow 0.25 to 0.4 ns later.
 
-Four figures missed on the extracted core in that run: the RC test (+2 at tt and ss_cold, +3 at ff_hot, each ramp
-about a cycle late), the R-DAC skew read as charge (up to 59 ps at ff_hot), the CT OTA's unity-gain frequency
-(77 MHz at ff_hot) and, at one crossed corner, the CT common-mode margin.
-
-### After that run
-
-The blocks below were changed after the CI run of f140101 to mend those misses and the misses at the crossed
-corners, and three block benches were added. The "After" column comes from the whole `signoff run` of `.ci/run` on
-commit 22e4349 in a fresh clone, on the extracted CT integrator. The comparator, clock phase and comparator offset rows gave
-the figures of the table above. Both configurations ended SIGNOFF OPEN, with only pending rows open.
-
-| Change | Row | Before (tt / ss_cold / ff_hot) | After (tt / ss_cold / ff_hot) |
-|---|---|---|---|
-| Leg and R-DAC wiring kept 8 um from the signal nets | rdac_skew (ps, 3 samples a corner) | 27 to 34 / 12 to 20 / 51 to 59 | -4.1 to -0.9 / -15.2 to +1.5 / +18.4 to +18.7 |
-| same | rdac_wander (ps rms) | at most 1.3 | at most 0.92 |
-| 24 fF across each R_pre (C27, C28) | testmode (codes) | +2 / +2 / +3, samples +2, +2, +2 | 0 / 0 / +1, samples 0, 0, 0 |
-| CT OTA: 0.55 pF Miller capacitors, 1.3 kOhm zero resistor, split CMFB tail with a lead capacitor | ct_ota_ugf (MHz) | 98 / 123 / 77 | 133.7 / 170.1 / 107.2 |
-| same | ct_pm_dm (deg) | 71.2 / 70.6 / 73.6 | 69.3 / 69.9 / 73.1 |
-| same | ct_pm_cm (deg) | 59.6 / 56.2 / 62.3 | 70.7 / 66.0 / 75.4 |
-| same | impulse (% of V_RT, tt) | 2.84 | 1.53 |
-| t_d from two poly-R and MIM RC stages | clock_retiming_delay (ns) | 3.02 / 3.88 / 2.56 | 2.93 / 3.12 / 3.48, and 3.55 at ff, 1.98 V, -40 C |
-| SC OTA cascodes at L = 0.75 um | sc_ota_gain (dB) | 74.8 / 74.3 / 72.0 | 77.6 / 77.2 / 74.3, and 71.0 at ss, 1.62 V, 125 C |
-| same | sc_pm (deg) | 78.3 / 81.3 / 80.3 | 67.7 / 67.8 / 71.6 |
-| same | sc_settle, sc_settle_fine (ns, ss_cold) | 3.79, 7.46 | 4.21, 5.72 |
-| all of the above | conversion (% FS at -0.5, 0, +0.5) | +1, 0, -1 / +1, 0, -1 / 0, 0, 0 | 0, 0, -1 / +1, 0, 0 / 0, 0, 0 |
-| ct_offset starts from a power-up transient, not an operating point | ct_offset (mV, 30 samples at tt) | sigma 1.09, -3.26 to 1.71 | sigma 1.09, -1.93 to 1.52 |
-| new bench | ct_swing (V, at least 0.65) | | 1.422 / 1.214 / 1.399 |
-| new bench | sc_swing (V, at least 0.6) | | 0.900 / 0.877 / 0.841 |
-| new bench | ct_switch_resistance (% of R, at most 0.2) | | 0.218 / 1.119 / 0.131 (pending) |
-
-Power is 2.31 mW and start-up takes 1.25 / 1.30 / 1.17 us, and no conversion run had a wrong decision. The R-DAC
-edge now comes 3.46 to 3.60 ns after the clock in closed loop at tt, 3.87 to 4.06 ns at ss_cold and 3.86 to 4.02 ns
-at ff_hot. The RC test's counts stay within one code. Its two ramps cross zero 0.40 cycle early and 0.06 cycle
-late at tt, 0.36 and 0.21 cycle late at ss_cold, and 0.15 cycle late and 1.30 cycles early at ff_hot (read from the
-records of the same run). An offset in the CT integrator speeds one ramp and slows the other by the same amount,
-which cancels in the summed count, so the mean of the two (-0.17, +0.28 and -0.57 cycle) is what the count sees. At
-ff_hot the first ramp crossed zero 0.03 cycle after a sample, inside the offset of the comparator's path, so that
-ramp counted one code late and the sum reads +1 while the mean is early. The bench prints both ramps and their mean
-(ramp_error_first_cycles, ramp_error_second_cycles, ramp_error_mean_cycles) beside the worst (ramp_error_cycles).
-
-The edge times above are those of the driver's output (BIT). The legs cross 0.25 to 0.4 ns later, and the loop
-sees a later edge still (next section).
-
-### After the run of 22e4349
-
-Four block targets were worked after that run, and three of the changes are in this tree. The figures below come from `signoff sim` runs of single benches on
-the tree named in each row, on the extracted CT integrator with the schematics of the other cells, unless the row
-says schematic.
-
-| Change | Row | Before (CI run of 22e4349) | After (`signoff sim`) |
-|---|---|---|---|
-| a2' designed for the measured loop delay, C-DAC 75.2 fF with 9.99 fF steps | conversion (% FS at -0.5, 0, +0.5, tt) | 0, 0, -1 | 0, 0, -1 |
-| same | impulse (% of V_RT, tt) | 1.53 | 2.06 |
-| C_g drawn at 9.77 fF for its wiring | g on the extracted core | 0.00772 | 0.00711 (design 0.0071) |
-| New bench, schematic | sc_feedback_factor (tt / ss_cold / ff_hot) | | 0.510 / 0.513 / 0.524 (pending) |
-| Skew windows on held bits | rdac_skew (ps, nominal, tt / ss_cold / ff_hot) | -5.45 / -11.92 / +14.50 with the old windows | -3.72 / -5.03 / -7.95 |
-
-The a2', impulse and g rows come from the tree of commit 72112bb, and the feedback factor and skew window rows
-from 3be4cce, where both windows were read on the same records.
-
-The fourth change widened the input, leg and S_pre switches about six times, with a gate resistor per dummy switch
-side. It met the switch row at every corner (0.062, 0.172 and 0.038 % of R at tt, ss_cold and ff_hot, and at most
-0.129 % at the crossings) and kept the CT OTA at 102.3 MHz at ff_hot, but in the CI run of commit 233eeaa the
-impulse bench found that DACON, which now drives six times more gate, leaves 0.35 ns after the bit at the end of the
-forced pulse, so the legs carry a full-size pulse of the wrong sign for that time. The change was taken out again
-(it is kept on the branch switch-wide), and the switch row is back on the pending list (design failures,
-"Wide switches and the DACON edge").
+The impulse error is referred to the reduced reference (V_RT = 117 mV), which is the prototype's full scale in that
+test. On the legs the forced pulse rose 4.02 ns and fell 4.16 ns after the clock, so it is 139 ps longer than a
+period. The RC test's counts were 70, 52 and 95 against predictions of 70, 52 and 94, from R_pre,path and C_int
+measured at each corner (125.1 kOhm and 1.58 pF at tt). An offset of the CT integrator speeds one ramp and slows the
+other by the same amount, which cancels in the summed count, so the bench prints both ramps and their mean
+(-0.18, +0.28 and -0.58 cycle at the three corners). At ff_hot the first ramp crosses zero just after a sample, so
+that ramp counts one code late while the mean is early. Start-up takes 1.25, 1.30 and 1.17 us, with both output
+common modes 5 to 28 mV under VCM once settled.
 
 The loop delay that the SC stage sees is measured on the conversion records by splitting each cycle's step of y1
 between the old and the new bit (`python3 -m olesig.loopdelay RECORD VDD --sample-lag NS`, with the lag of PHI1E
-behind the falling clock from the clock_gen bench). On the conversion runs of the CI run of 22e4349 it reads 4.19,
-4.50 and 4.66 ns at tt, ss_cold and ff_hot, with 0.16 to 0.19 mV of residual. a2' is designed for the middle of
-that spread (4.425 ns, so tau = 0.677 and a2' = 0.1306), because TRIM corrects RC and not the delay. Over the RC
-range, b after trim now stays within 6.55, 6.07 and 5.84 % of its target at the three delays, where the 3 ns design
-would have left 6.87, 7.44 and 7.74 %.
+behind the falling clock from the clock_gen bench). On the conversion runs of the CI run of 22e4349 it read 4.19,
+4.50 and 4.66 ns at tt, ss_cold and ff_hot. a2' is designed for the middle of that spread (4.425 ns, so
+a2' = 0.1306), because TRIM corrects RC and not the delay, and over the RC range b after trim then stays within
+6.55, 6.07 and 5.84 % of its target at the three delays.
 
-The feedback factor of the SC integrator is read from the summing nodes against x2 for an AC test current into
-its outputs in the integrating phase (sc_feedback). It is 0.51 to 0.52 against the planned 0.6, because the gate of
-the closed top-plate switch S4 (about 120 fF) and the whole C-DAC at every TRIM code load each summing node. Three
-smaller S4 switches reached 0.539 to 0.552 but slowed the 0.1 % settling at ss_cold to 9 to 11.2 ns or beyond, so
-S4 is unchanged and the row is on the pending list (design failures, "SC feedback factor under its target").
+The two block targets that miss have three recorded attempts each. The switch row misses at ss_cold because the
+leg switch sits near mid-rail at 1.62 V and -40 C. Switches six times wider met it, but their load on DACON made the
+impulse bench's forced pulse end 0.35 ns late on the legs, so they were taken out (design failures, "Wide switches
+and the DACON edge"). The feedback factor reads 0.51 to 0.52 against the planned 0.6, because the gate of the closed
+top-plate switch S4 and the whole C-DAC load each summing node, and smaller S4 switches slowed the 0.1 % settling at
+ss_cold (design failures, "SC feedback factor under its target").
+
+How each of these figures got here (the dual-rail driver, the resized CT OTA, the R_pre capacitors, the loop delay
+and a2', the drawn C_g) is in the design review and the design failures under `doc/`.
 
 ## Crossed corners
 
@@ -194,7 +142,10 @@ sc_ota_gain_hot (ss, 1.62 V, 125 C, through ss_cold with `at = {temp = 125}`).
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It judges
 every row of the specification on the benches of this repository, at the typical, slow-cold and fast-hot corners and
 under mismatch. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
-still has rows on the pending list, `signoff/pending`, which CI prints.
+still has rows on the pending list, `signoff/pending`, which CI prints. There are two configurations:
+`signoff/ct_integrator.toml` judges the drawn core alone (DRC, LVS, extraction, its layout fault and the CT
+phase margin row on the extracted netlist), and `signoff/olesig.toml` judges the whole modulator and its blocks,
+with the drawn core extracted in every bench.
 
 ## Running it
 
@@ -249,37 +200,38 @@ integrator with the schematics of the other cells.
 
 | Bench | What it simulates | Rows | Clock cycles | Time of one run in CI |
 |---|---|---|---|---|
-| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator, whose netlists the deck includes as its own | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 182 to 404 s |
-| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | 14 to 36 s |
-| ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 170 to 179 s |
-| ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | 129 to 221 s |
-| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain, sc_ota_gain_hot | | 1 to 2 s |
-| sc_feedback | SC integrator held in the integrating phase by clock_gen, with the comparator and the CT integrator's C_g on x2, AC current into the outputs at TRIM 0 and 7 | sc_feedback_factor | | about 35 s (`signoff sim`) |
-| sc_settle | SC integrator driven by clock_gen and loaded by the comparator and the CT integrator's C_g, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 327 s |
-| sc_swing | SC integrator with clock_gen, comparator and the CT integrator's C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | 449 to 564 s |
-| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 126 to 194 s |
-| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | 8 to 30 s |
-| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay, clock_retiming_delay_cold | 8 | 73 to 82 s |
-| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | 516 to 743 s |
-| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 875 s |
-| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 1444 to 1676 s |
-| startup | Whole modulator from a 1 us supply ramp | startup | 76 | 533 to 570 s |
-| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 1090 to 1605 s |
+| ct_ac | The ct_integrator cell, AC with the DM and CM loops broken at its pins, legs on the references and on VTP/VTN, each in both clock phases, loaded by the SC integrator, whose netlists the deck includes as its own | ct_pm_dm, ct_pm_cm, ct_ota_gain, ct_ota_ugf | | 73 to 157 s |
+| ct_offset | CT OTA input offset in the integrator cell, 30 samples | ct_offset, ct_offset_sigma | | 5 to 8 s |
+| ct_swing | The ct_integrator cell loaded as in ct_ac, y1 ramped into both limits by 0.2 V differential at the input | ct_swing | | 42 to 56 s |
+| ct_switch | The input, leg and S_pre switches of the cell at every voltage they pass, from their DC drop or a 1 Hz AC run | ct_switch_resistance | | 36 to 87 s |
+| sc_ac | SC integrator in the integrating phase | sc_pm, sc_ota_gain, sc_ota_gain_hot | | 1 s |
+| sc_feedback | SC integrator held in the integrating phase by clock_gen, with the comparator and the CT integrator's C_g on x2, AC current into the outputs at TRIM 0 and 7 | sc_feedback_factor | | 31 to 114 s |
+| sc_settle | SC integrator driven by clock_gen and loaded by the comparator and the CT integrator's C_g, with low and high MIM density | sc_settle, sc_settle_fine, sc_settle_target | 2 x 28 | 406 s |
+| sc_swing | SC integrator with clock_gen, comparator and the CT integrator's C_g, x2 stepped about 100 mV a cycle into both limits | sc_swing | | 368 to 402 s |
+| comparator | Comparator at 1 mV, 300 mV and 600 mV, decision time, kickback and retiming | comparator_decision, comparator_kickback | 11 | 85 to 91 s |
+| comparator_offset | Comparator offset by 12 bisection steps, 30 samples | comparator_offset, comparator_offset_sigma | | 5 to 8 s |
+| clock_gen | Phases, non-overlap, early lead and t_d | clock_nonoverlap_min, clock_nonoverlap_max, clock_phi2_width, clock_retiming_delay, clock_retiming_delay_cold | 8 | 48 to 56 s |
+| rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | 285 to 340 s |
+| impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 577 s |
+| conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 941 to 1153 s |
+| startup | Whole modulator from a 1 us supply ramp | startup | 76 | 319 to 344 s |
+| testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 770 to 1085 s |
 
-The times are the wall time of one run in the CI run of commit 22e4349, on the 8-core design machine with seven
-other runs beside it, which is how `signoff run` loads the machine. That run held 127 runs and 11.75 hours of run
-time (`python3 -m olesig.runtimes`, which `.ci/run` prints), its longest run was a conversion mismatch sample
-(1676 s), and `.ci/run` took 5706 s. Nine conversion runs and three RC-test runs took longer than the 25 minutes that a
-run may take, so the sign-off is about twice its 6-hour budget and the pending row ci_time stands. The CI run of
-commit f140101 had held 110 runs and 10.9 hours, with its RC-test runs at 2099 to 2327 s.
+The times are the wall time of one run in the CI run of commit 5a0ff8e, on the 8-core design machine with seven
+other runs beside it, which is how `signoff run` loads the machine, and nothing else on it. That run held 130 runs
+and 7.31 hours of run time (`python3 -m olesig.runtimes`, which `.ci/run` prints), its longest run was a conversion
+mismatch sample (1153 s), and `.ci/run` took 3575 s. No run took longer than the 25 minutes that a run may take, but
+the sum is still over its 6-hour budget, so the pending row ci_time stands. Conversion holds 48 % of the run time,
+the RC test 21 % and the skew bench 11 %. Every run was about half as long as in the CI run of commit 22e4349 on an
+earlier design machine (127 runs, 11.75 hours, longest run 1676 s, 5706 s for `.ci/run`), where the benches were the
+same but for the three SC benches that now carry the CT integrator as their C_g load.
 
-Since then every deck that lacked it runs on KLU, which gives the same figures as ngspice's default solver and
-halves the runs with short steps (the skew bench took 590 s against 1133 s and ct_ac 568 s against 1050 s side by
-side), the RC test also takes the conversion deck's relative tolerance of 2e-3, and the two configurations run one
-after the other instead of putting eleven runs on eight cores. A truncation tolerance of 2 cut a conversion run by
-11 % but moved the DAC edge by up to 0.12 ns, so it was not kept (design failures, "Run time of the sign-off").
-The RC-test runs fell to 1090 to 1605 s, while the sum grew by the 17 runs of the new block benches and the skew's
-mismatch samples at ss_cold and ff_hot.
+Before that, every deck that lacked it was moved to KLU, which gives the same figures as ngspice's default solver
+and halves the runs with short steps (the skew bench took 590 s against 1133 s and ct_ac 568 s against 1050 s side
+by side), the RC test took the conversion deck's relative tolerance of 2e-3, and the two configurations were made
+to run one after the other instead of putting eleven runs on eight cores. A truncation tolerance of 2 cut a
+conversion run by 11 % but moved the DAC edge by up to 0.12 ns, so it was not kept (design failures, "Run time of
+the sign-off").
 
 The extracted netlist adds about 3,500 fF of wiring in 1,600 capacitors and splits each multi-finger device into its
 fingers (238 transistors against 118). On the first 40 cycles of the conversion deck at tt it took 159 s of
