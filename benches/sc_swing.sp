@@ -56,7 +56,7 @@ cwd dacon 0 30f
 cwp prer 0 30f
 cwo dout 0 100f
 
-* The CT integrator loads x2 with its C_g branch and sinks the SC bias. S_pre holds its y1 at zero with the
+* The CT integrator loads x2 with its C_g branch and sinks the SC bias. S_pre holds its y1 near zero with the
 * legs on VTP and VTN, because the bench drives the SC input itself, and RES_EN switches C_g with the clock
 * as in run mode.
 xct vdd vss ibias ib_sc vcm vcm vcm vrefp vrefn vcm vcm y1p_ct y1n_ct outp outn phi1 phi1b phi2 phi2b

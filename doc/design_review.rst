@@ -227,7 +227,8 @@ run that covers the fix, and "not built yet" means that the covering part is on 
        The copy had drifted from the cell: 10.7 fF instead of 9.77 fF, 1 and 2 um switches instead of 0.42 um, and
        the far plate on VCM instead of the CT virtual ground.
      - minor
-     - The three benches instantiate the ct_integrator cell (its extracted layout in the sign-off), held at zero by
-       S_pre with C_g switched by the clock as in run mode, and take the SC bias from its IB_SC.
+     - The three benches instantiate the ct_integrator cell (its extracted layout in the sign-off), whose y1 S_pre
+       holds near zero (C_g moved it by up to 73 mV in sc_swing at tt), with C_g switched by the clock as in run
+       mode, and take the SC bias from its IB_SC.
      - sc_settle, sc_swing and sc_feedback.
 
