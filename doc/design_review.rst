@@ -228,7 +228,7 @@ run that covers the fix, and "not built yet" means that the covering part is on 
        the far plate on VCM instead of the CT virtual ground.
      - minor
      - The three benches instantiate the ct_integrator cell (its extracted layout in the sign-off), whose y1 S_pre
-       holds near zero (C_g moved it by up to 73 mV in sc_swing at tt), with C_g switched by the clock as in run
+       holds near zero (C_g moved it by up to 73 mV in a rerun of the sc_swing deck at tt with y1 saved), with C_g switched by the clock as in run
        mode, and take the SC bias from its IB_SC.
      - sc_settle, sc_swing and sc_feedback.
 
