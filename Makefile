@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs clean
+.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs spectra spectra-runs clean
 
 all: netlists cosim loop layout
 
@@ -109,6 +109,26 @@ crossed-%:
 	cat $$out/spec/$$bench/*/run.log $$out/spec/$$bench/*/post.log > build/crossed/$$run.run.log 2>/dev/null; \
 	echo "$$bench $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$$run.run.log | tr -d ' ' | tr '\n' ' ') \
 	  > build/crossed/$$run.summary
+
+# Transistor spectra (outside CI, and never beside a timed run of .ci/run): 2,048 bits at tt with a tone near the
+# SNDR peak and with one at fs - 300 kHz, about two hours each, then the model's spread over start phases at the
+# same input and length, from the model bench's parameters at tt. `make -j3 spectra` runs the three side by side.
+SPECTRA_CORNERS := tt_tone tt_alias
+spectra: all
+	$(MAKE) spectra-runs
+
+spectra-runs: $(SPECTRA_CORNERS:%=spectra-%) spectra-model
+	$(PYTHON) -m olesig.long_spectra compare --model-log build/spectra/model/spec/model/tt/run.log \
+	  $(foreach corner,$(SPECTRA_CORNERS),--record build/spectra/run/$(corner)/spec/spectrum/$(corner)) \
+	  --out build/spectra
+
+spectra-model:
+	@mkdir -p build/spectra
+	signoff sim signoff/olesig.toml model --corner tt --out build/spectra/model > build/spectra/model.log 2>&1
+
+spectra-%:
+	@mkdir -p build/spectra
+	signoff sim records/spectra.toml spectrum --corner $* --out build/spectra/run/$* > build/spectra/$*.log 2>&1
 
 clean:
 	rm -rf build
