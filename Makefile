@@ -112,3 +112,11 @@ crossed-%:
 
 clean:
 	rm -rf build
+
+# Sequencer checks outside signoff: the Icarus benches (build/sequencer) and the OpenROAD flow (build/flow)
+.PHONY: sequencer flow
+sequencer:
+	$(PYTHON) -m olesig.sequencer --out build/sequencer
+
+flow:
+	$(PYTHON) -m olesig.flow --out build/flow
