@@ -20,7 +20,7 @@ LIBRARY = "sky130_fd_sc_hd"
 CORNER_LIBS = {"slow": "ss_n40C_1v60", "fast": "ff_n40C_1v95"}
 
 # Cells with no logic function
-PHYSICAL_CELLS = re.compile(r"__(tapvpwrvgnd|fill|decap|diode|conb)_")
+PHYSICAL_CELLS = re.compile(r"__(tapvpwrvgnd|fill|decap|diode)_")
 
 
 class FlowError(RuntimeError):

@@ -165,6 +165,7 @@ module olesig_sequencer_tb;
     int first, second;
     first  = ramp_count(1'b0);
     second = ramp_count(1'b1);
+    $display("%s: ramps of %0d and %0d expected", scenario, first, second);
     expect_phase(HOLD, first_hold);
     expect_phase(RAMP_DOWN, clip(first) + 1);
     expect_phase(HOLD_SWAPPED, 64);
