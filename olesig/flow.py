@@ -71,6 +71,13 @@ def antenna_violations(log_text):
     return int(nets[-1]) + int(pins[-1])
 
 
+def drc_markers(report_text):
+    """Markers in a KLayout report database."""
+    if "<report-database>" not in report_text or not re.search(r"<items\s*/?>", report_text):
+        raise FlowError("the DRC report is not a finished KLayout report database")
+    return len(re.findall(r"<item>", report_text))
+
+
 def cell_count(netlist_text):
     """Instances of library cells with a logic function in a flat gate-level netlist."""
     cells = re.findall(rf"^\s*({LIBRARY}__\w+)\s+[\\\w$\[\].]+\s*\(", netlist_text, re.M)
@@ -138,6 +145,13 @@ def main(argv=None):
         route_log = (logs / "5_2_route.log").read_text()
         violations = route_violations((reports / "5_route_drc.rpt").read_text(), route_log)
         violations += antenna_violations(route_log)
+
+        # The kit's own KLayout deck on the streamed GDS, front and back end, one thread
+        deck = pathlib.Path(env["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+        drc = ["klayout", "-b", "-rd", f"input={results / '6_final.gds'}", "-rd", f"report={work / 'drc.lyrdb'}",
+               "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1", "-r", str(deck)]
+        run(drc, work / "drc.log", work, env)
+        violations += drc_markers((work / "drc.lyrdb").read_text())
         synth_cells = cell_count((results / "1_2_yosys.v").read_text())
         cells = cell_count((results / "6_final.v").read_text())
         timing = {corner: corner_timing(corner, results, work, env) for corner in CORNER_LIBS}

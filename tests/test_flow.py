@@ -43,3 +43,11 @@ def test_figures_fail_on_garbled_missing_or_repeated_lines():
 def test_slow_corner_is_the_slow_library():
     assert "__ss_" in flow.liberty("slow", "/opt/pdk").name
     assert "__ff_" in flow.liberty("fast", "/opt/pdk").name
+
+
+def test_drc_markers_count_items_and_need_a_whole_report():
+    report = (CASES / "flow_drc.lyrdb").read_text()
+    assert flow.drc_markers(report) == 2
+    assert flow.drc_markers(report.split("<items>")[0] + "<items>\n </items>\n</report-database>\n") == 0
+    with pytest.raises(flow.FlowError):
+        flow.drc_markers(report.split("<items>")[0])
