@@ -244,6 +244,99 @@ or made the retiming flop lose decisions (design failures, "Truncation tolerance
 the RC test"). `make timing` gave 2.53 CPU seconds a cycle for 100 cycles of the conversion deck on the schematic
 core, alone, on commit 0fc8573 before the core was drawn. It was not rerun on the extracted core.
 
+## The sequencer
+
+The sequencer (`rtl/olesig_sequencer.sv`) is logic, so its checks run once with no process corner and signoff
+labels their rows "logic". Two command benches in `signoff/olesig.toml` carry them, and both can be run alone:
+
+| Command | What it does | Time |
+|---|---|---|
+| `signoff sim signoff/olesig.toml sequencer --out build/run/sequencer` | The reset test and the testbench around the real-number model, in Icarus Verilog | 2 s |
+| `signoff sim signoff/olesig.toml flow --out build/run/flow` | The stock OpenROAD flow for sky130hd on one thread, then the routed timing at both corners | about 4 min |
+| `make sequencer`, `make flow` | The same two scripts outside signoff, into `build/sequencer` and `build/flow` | |
+
+### Reset test and model testbench
+
+`python3 -m olesig.sequencer` compiles both testbenches with `iverilog -g2012` and runs them with `vvp`. The reset
+test (`tb/olesig_sequencer_reset_tb.sv`) asserts RST_N before the first clock edge, while every register is still
+unknown, and again in each of the four modes with COMP unknown. It releases reset between clock edges, runs
+700 cycles in each mode with COMP changing now and then, and samples all 18 outputs just before every clock edge.
+It prints `reset_unknown_outputs`, the number of output bits that were ever unknown from the first assertion on.
+
+The model testbench (`tb/olesig_sequencer_tb.sv`) drives the real-number model (`model/olesig_model.sv`) with the
+sequencer, as the transistor benches drive the circuit. 2 ns after every rising edge it compares the nine controls,
+DONE and COUNT with the levels that the architecture's Modes gives for the phase that the scenario expects, and it
+reads DOUT on the falling edges. It prints each failure and `failures`. The scenarios are:
+
+| Scenario | Expected |
+|---|---|
+| Run mode at +0.25 and -0.5 of full scale | hold levels up to the 32nd edge after reset or after a MODE change, then run levels, and a DOUT density within 0.01 of 0.625 and 0.25 over 512 bits |
+| RC test at nominal RC, and at 0.73 and 1.35 times it with a comparator offset of +5 and -8 mV | a hold of 64 edges before each ramp with the legs swapped for the second, each ramp lasting its count plus one edge, then DONE and the summed count (34 + 34, 25 + 24 and 43 + 46) |
+| RC test with 120-cycle ramps, with a sum over 255, with one ramp and with both ramps timed out | a COUNT of 244 (122 + 122), then 255 in the other three |
+| Impulse test | one forced cycle with DOUT at 1, then the observe levels, and DOUT at 0 for the next 8 cycles |
+| MODE changes | mid-ramp, mid-hold, on the edge where a hold would end, for one cycle only, into 11 from the second ramp and out of it, and on the edge where the second ramp trips (which wins over DONE) |
+| Reset | mid-ramp and with DONE set, where every output takes the hold levels and COUNT and DONE clear at once |
+
+Each expected count comes from the model's values, not from the RTL. y1 starts at V_TEST R_pre / R_dac and moves
+at V_RT / (R_dac C_int) from the R-DAC edge, which comes the model's loop delay t_loop after the ramp's first edge,
+towards the level where the comparator flips (its offset referred back through Cs / Cf2). If it gets there
+t_x later, the ramp counts floor((t_x + t_loop - T/2) / T) + 2, at most 255, and the sum stops at 255. At nominal RC
+(1.53 pF) each ramp counts 34. The testbench sets R and C so that every crossing lies at least 0.2 cycle from a
+sample, and fails otherwise. The model runs without kT/C and with a CT OTA gain of 120 dB, because at 70 dB the
+OTA's leak moves a 150-cycle ramp by half a cycle.
+
+### Flow
+
+`python3 -m olesig.flow` runs the stock OpenROAD flow for sky130hd from `$FLOW_HOME` with `flow/config.mk`, so
+Yosys reads the SystemVerilog through read_slang. The flow repairs at both Liberty corners at once (CORNERS =
+slow fast, with a hold margin of 0.1 ns). The script then loads the routed database once for each corner in its own
+OpenROAD session (`flow/timing.tcl`), with the SDC and the SPEF that OpenRCX extracted at the end of the flow, and
+fails if check_setup finds an unconstrained endpoint. `violations` sums the detailed router's DRC markers, the
+antenna violations after repair, the signal nets that have no wire and the markers of the kit's own KLayout deck
+(front end, back end and grid, on one thread) on the streamed GDS.
+
+The slow corner is ss_n40C_1v60, because in this library the cold slow corner is the slower one. On the first
+routed design the worst setup slack read -0.010 ns with it against +0.280 ns with ss_100C_1v60, and the flow was then
+set to repair at the cold corner. The fast corner is ff_n40C_1v95. There is no Liberty at 125 C, 1.62 V or 1.98 V,
+so these are the nearest. OpenRCX has one rule set for sky130hd, so both corners carry the same nominal wire
+parasitics.
+
+The constraints (`flow/olesig_sequencer.sdc`) time the block against the CLK pin, which also clocks clock_gen, and
+carry a 5 % early and late derate. Inputs are driven by a buf_2 and outputs loaded with 20 fF.
+
+| Port | Constraint | Where it comes from |
+|---|---|---|
+| CLK | 25 ns, 150 ps edges, uncertainty 0.1 ns for setup and 0.05 ns for hold | 40 MHz bench clock |
+| COMP | 1.38 to 2.73 ns after CLK rise, captured on CLK fall | CLK to CLKC plus the decision, 1.72 + 1.01 ns at ss_cold with 1 mV and 0.99 + 0.39 ns at ff_hot with 600 mV (clock_gen and comparator benches, CI run of commit 5c5a71d) |
+| MODE, RST_N | 0 to 5 ns after CLK rise | registers of the chip on the same clock |
+| in_en, pre, rdac_en, t_swap, cdac_en, res_en, pass, force_en, force_bit | settled 2.5 ns after CLK rise | the comparator cell retimes force_en, force_bit, rdac_en and pre at CLKR, 2.93 ns after CLK at the earliest (same run) |
+| COUNT, DONE | settled 20 ns after CLK rise | read by the chip |
+
+### Results
+
+These figures come from `signoff sim` of both benches on the tree of commit 0f5b1cd, at level logic: the RTL in
+Icarus against the real-number model, and the routed netlist in OpenSTA with OpenRCX parasitics.
+
+| Row | Limit | Figure |
+|---|---|---|
+| sequencer_reset (output bits unknown after reset) | 0 | 0, over 5,783 samples |
+| sequencer_bench (failures) | 0 | 0 |
+| flow_violations | 0 | 0 |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 0.0275, 0.9408 |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 1.6859, 0.2508 |
+| sequencer_size (cells, taps, fillers, decaps and diodes aside, project row) | at most 200 | 250, missed (pending) |
+
+The binding path runs from the force_en register, a set flip-flop, to its port: 0.79 ns of clock tree and 1.32 ns
+from clock to Q at the slow corner use most of the 2.5 ns. A setup margin of 0.3 ns in the flow's repair, or
+letting it change footprints, moved the slack by 2 ps at most. Synthesis gives 216 cells (51 flip-flops and a
+tie cell among them), and the routed block holds 215 of them after repair with 18 output and 4 input buffers,
+8 clock buffers and 5 hold buffers, so the block target of 200 cells is missed. ABC's area script gave 255 cells
+from synthesis against 216 from its speed script.
+
+The planted logic fault, `tests/faults/count_wraps.patch`, drops the clamp of the summed count at 255. The
+sequencer bench catches it with 30 failures, all in the three scenarios whose sum passes 255. It was checked with
+`signoff run --only faults` on a configuration that held this fault and the sequencer bench alone.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -258,3 +351,5 @@ core, alone, on commit 0fc8573 before the core was drawn. It was not rerun on th
 | `records/` | The configuration of the crossed corners, run outside CI by `make crossed` |
 | `tests/` | Tests of the scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `doc/` | Design review and design failures |
+| `tb/` | The sequencer's reset test and its testbench around the model (Icarus) |
+| `flow/` | The sequencer's OpenROAD flow configuration, its constraints and its timing script |
