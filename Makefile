@@ -89,6 +89,14 @@ main: setup all
 timing: setup all
 	$(PYTHON) -m olesig.timing --cycles 100 --out build/timing
 
+# Sequencer checks outside signoff: the Icarus benches (build/sequencer) and the OpenROAD flow (build/flow)
+.PHONY: sequencer flow
+sequencer:
+	$(PYTHON) -m olesig.sequencer --out build/sequencer
+
+flow:
+	$(PYTHON) -m olesig.flow --out build/flow
+
 # Each block's shortest bench once at the crossed corners (outside CI); the logs go to build/crossed. Every
 # bench and corner is a run of its own with its own folder, so `make -j7 crossed` runs them side by side.
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_cold_rc_high ff_hot_rc_low
@@ -112,11 +120,3 @@ crossed-%:
 
 clean:
 	rm -rf build
-
-# Sequencer checks outside signoff: the Icarus benches (build/sequencer) and the OpenROAD flow (build/flow)
-.PHONY: sequencer flow
-sequencer:
-	$(PYTHON) -m olesig.sequencer --out build/sequencer
-
-flow:
-	$(PYTHON) -m olesig.flow --out build/flow
