@@ -344,6 +344,8 @@ sequencer bench catches it with 30 failures, all in the three scenarios whose su
 | `xschem/` | Leaf cells: ct_ota, ct_integrator, sc_ota, sc_integrator, comparator, clock_gen |
 | `spice/olesig.spice` | Top level, hand-written, with the sequencer through d_cosim |
 | `rtl/` | The sequencer (SystemVerilog) and its d_cosim wrapper |
+| `tb/` | The sequencer's reset test and its testbench around the model (Icarus) |
+| `flow/` | The sequencer's OpenROAD flow configuration, its constraints and its timing script |
 | `olesig/` | Loop design script and the benches' measurements (Python) |
 | `benches/` | ngspice decks |
 | `layout/` | The Magic script of the drawn core and its picture script |
@@ -351,5 +353,3 @@ sequencer bench catches it with 30 failures, all in the three scenarios whose su
 | `records/` | The configuration of the crossed corners, run outside CI by `make crossed` |
 | `tests/` | Tests of the scripts, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `doc/` | Design review and design failures |
-| `tb/` | The sequencer's reset test and its testbench around the model (Icarus) |
-| `flow/` | The sequencer's OpenROAD flow configuration, its constraints and its timing script |
