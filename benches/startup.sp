@@ -8,8 +8,9 @@ Olesig start-up: whole modulator (olesig) held in reset (mode 11) while the supp
 .save v(clk) v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.x2p) v(xdut.x2n)
 * KLU and a charge tolerance of 0.05 pC in place of 0.01 pC
 .options klu chgtol=5e-14
-* The run stops at 3 us, so a start-up slower than 2.5 us reads as still moving, a failure rather than a figure
-.tran 1n 3u
+* The run stops at 2 us, 0.7 us after the slowest corner settles. The last 20 cycles set the final value, so a
+* start-up slower than 1.5 us reads as still moving, a failure rather than a figure.
+.tran 1n 2u
 
 .control
 set num_threads=1
