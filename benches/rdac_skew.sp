@@ -90,24 +90,11 @@ cdout dout 0 50f
 + v(xcomp.bit_q)=0 v(xcomp.bit_qb)={vdd}
 
 .save v(clk) v(bit) v(y1p) v(y1n) v(xct.legp) v(xct.legn)
-* Fine steps from 0.2 ns before each clock rise to 5.8 ns after it, where CLK runs through the delay chain to CLKR,
-* the driver and the legs. The step control alone, at 0.05 or 0.01 pC, placed the DAC edge 0.1 to 0.6 ns early
-* and moved it from cycle to cycle, which swamps a skew of tens of picoseconds. The rest of the cycle takes the
-* steps that the truncation error allows. KLU gives the same skew in half the time of the default solver.
+* Steps of at most 50 ps. The step control alone, at 0.05 or 0.01 pC, placed the DAC edge 0.1 to 0.6 ns early
+* and moved it from cycle to cycle, which swamps a skew of tens of picoseconds. KLU gives the same skew in half
+* the time of the default solver.
 .options klu chgtol=5e-14
-.tran 1n 894n
-
-* Bench only: vstep drives nothing and only steers the time step. Each of its corners is a breakpoint, 100 ps
-* apart inside the window, and ngspice starts every step after a breakpoint at a tenth of the gap to the next
-* one, so no step in the window exceeds about 50 ps. The pattern repeats every clock period.
-vstep step_guide 0 pwl(0 0 4.8n 0 4.9n 0 5.0n 0 5.1n 0 5.2n 0 5.3n 0 5.4n 0 5.5n 0 5.6n 0
-+ 5.7n 0 5.8n 0 5.9n 0 6.0n 0 6.1n 0 6.2n 0 6.3n 0 6.4n 0 6.5n 0 6.6n 0
-+ 6.7n 0 6.8n 0 6.9n 0 7.0n 0 7.1n 0 7.2n 0 7.3n 0 7.4n 0 7.5n 0 7.6n 0
-+ 7.7n 0 7.8n 0 7.9n 0 8.0n 0 8.1n 0 8.2n 0 8.3n 0 8.4n 0 8.5n 0 8.6n 0
-+ 8.7n 0 8.8n 0 8.9n 0 9.0n 0 9.1n 0 9.2n 0 9.3n 0 9.4n 0 9.5n 0 9.6n 0
-+ 9.7n 0 9.8n 0 9.9n 0 10.0n 0 10.1n 0 10.2n 0 10.3n 0 10.4n 0 10.5n 0 10.6n 0
-+ 10.7n 0 10.8n 0 25n 0) r=0
-rstep step_guide 0 1k
+.tran 1n 894n 0 50p
 
 .control
 set num_threads=1

@@ -330,3 +330,20 @@ Stale copies of the C_g branch in the SC benches
    and five times wider than the cell's, and its far plate on VCM instead of the CT virtual ground. The benches now
    instantiate ct_integrator itself, held at zero by S_pre with C_g switched by the clock, and the figures moved by
    less than their last printed digit where they were compared (sc_feedback at the three corners).
+
+Skew bench with fine steps only around the DAC edges
+   The skew bench limits every step to 50 ps, 18,456 time points a run, although away from the clock's rising edge
+   its circuit needs about one point a nanosecond. To make room in CI the limit was replaced by the breakpoints of a
+   bench-only PWL source that drives nothing, 100 ps apart from 0.2 ns before each clock rise to 5.8 ns after it
+   (steps of at most 53 ps there), which took the runs to about 12,000 points. The figures moved in signoff sim runs
+   of the deck with each step control (extracted CT core, the other cells schematic). At tt the three
+   mismatch samples read -2.44, -4.68 and -9.98 ps of skew and 1.03 to 1.71 ps of wander, against -2.88, -5.12 and
+   -1.36 ps and 0.12 to 0.89 ps with the 50 ps step (CI run of commit 5c5a71d) and -2.25, -5.24 and -1.83 ps and
+   0.09 to 0.10 ps with a 25 ps step. At ss_cold and ff_hot single samples moved by up to 4.7 ps, and the worst
+   sample went from -9.9 to -11.7 ps. So the 50 ps step gives the skew within 0.7 ps of a finer one, and the
+   windows do not.
+   A 200 ps limit outside the windows did not mend it (-2.45, -0.68 and -14.82 ps, wander up to 2.45 ps), which
+   points at the steps inside the windows, where ngspice restarts at first order and a tenth of the gap after every
+   breakpoint, rather than at the coarse steps around them. A window that opened 2.5 ns after the rise, around
+   the driver and the legs alone, raised the wander at tt from 0.44 to 1.47 ps on the nominal netlist. The bench
+   keeps its 50 ps step over the whole run.
