@@ -110,5 +110,16 @@ crossed-%:
 	echo "$$bench $$corner:" $$(grep -E '^[a-z_0-9]+ = ' build/crossed/$$run.run.log | tr -d ' ' | tr '\n' ' ') \
 	  > build/crossed/$$run.summary
 
+# Datasheet from the report.json of a signoff run, with the spec/values.csv beside it. Later signoff sim runs
+# and the model bench's run folder are added as arguments, each with the name of its run, for example
+#   make datasheet DATASHEET_REPORT=... DATASHEET_RUN="CI run of commit ..." \
+#     DATASHEET_MORE='--values "signoff sim on commit ..." build/run/x/spec/values.csv --model DIR --model-run "..."'
+DATASHEET_REPORT ?= build/signoff/olesig/report.json
+DATASHEET_RUN ?= sign-off in build/signoff/olesig
+DATASHEET_MORE ?=
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m olesig.datasheet --report $(DATASHEET_REPORT) --report-run "$(DATASHEET_RUN)" $(DATASHEET_MORE) --out doc
+
 clean:
 	rm -rf build

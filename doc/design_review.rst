@@ -6,7 +6,7 @@ below comes with a concrete failing case, worked from the DT prototype's differe
 files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
 waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn, and R29 to R33 when the drawn
 circuit was read against its loop design and its block targets. The review of the drawn core added R34 to R40, of
-which R35 is built so far, and R41 was found while the benches were read against the cells. The last column names the test or
+which R34, R35 and R39 are built so far, and R41 was found while the benches were read against the cells. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -215,6 +215,18 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - Both windows start and end on a bit held for a whole cycle, with equal length and equal numbers of ones and
        zeros.
      - The skew measurement's tests (a settling tail that the old windows misread) and rdac_skew.
+   * - R34. CI has too little room left for the model step. The CI run of commit 5c5a71d held 130 runs and
+       6.97 hours of run time, of which conversion took 48 %, the RC test 21 %, the skew bench 11 % and start-up 4 %,
+       and the model step adds about 9,000 s of runs.
+     - serious
+     - The start-up run ends at 2 us instead of 3 us, 0.7 us after the slowest corner settles, which halves its time
+       points with the same figures at the three corners. The skew bench keeps its 50 ps step everywhere, because
+       fine steps kept to windows around the DAC edges moved its skew by up to 8.6 ps (design failures, "Skew bench
+       with fine steps only around the DAC edges"). The RC test already stops when DONE rises, and its precharges
+       are the sequencer's. The conversion window starts at a fixed cycle after the loop closes (R9), so none of
+       its 48 leading cycles can go without moving the window.
+     - startup at the three corners, and the pending row ci_time until a CI run with nothing beside it measures
+       the sum.
    * - R35. The drawn core's configuration listed the SC integrator and its OTA only because ct_ac loads the core
        with them, so its phase margin row was held to the schematic ("sc_integrator has no layout yet").
      - serious
@@ -223,6 +235,12 @@ run that covers the fix, and "not built yet" means that the covering part is on 
        OTA that its LVS needs.
      - ``signoff run signoff/ct_integrator.toml`` (SIGNOFF PASS, ct_pm_cm on the extracted core), and ct_ac in the
        modulator's configuration with the same figures.
+   * - R39. A long run beside CI's own run misleads its time. A 2,048-cycle transistor spectrum takes 6,000 to
+       8,000 s alone, and a run of .ci/run on commit 233eeaa took 7,958 s with crossed-corner runs beside it.
+     - minor
+     - The run-time row ci_time takes its sum only from a CI run with nothing beside it. Bench times measured
+       outside CI say what ran beside them, and they never stand in for that sum.
+     - The pending row ci_time, and the README's bench table and run times.
    * - R41. sc_settle, sc_swing and sc_feedback carried their own copy of the C_g branch and of the CT bias mirror.
        The copy had drifted from the cell: 10.7 fF instead of 9.77 fF, 1 and 2 um switches instead of 0.42 um, and
        the far plate on VCM instead of the CT virtual ground.

@@ -214,7 +214,7 @@ integrator with the schematics of the other cells.
 | rdac_skew | Clock generator, comparator with its driver, both integrators: 1100 and 1010 forced at full reference, y1 compared | rdac_skew, rdac_wander | 36 | 285 to 340 s |
 | impulse | Whole modulator in the impulse test at 0.3 of full scale | impulse | 74 | 577 s |
 | conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 941 to 1153 s |
-| startup | Whole modulator from a 1 us supply ramp | startup | 76 | 319 to 344 s |
+| startup | Whole modulator from a 1 us supply ramp | startup | 36 | 181 to 195 s (outside CI, see below) |
 | testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 770 to 1085 s |
 
 The times are the wall time of one run in the CI run of commit 5a0ff8e, on the 8-core design machine with seven
@@ -225,6 +225,18 @@ the sum is still over its 6-hour budget, so the pending row ci_time stands. Conv
 the RC test 21 % and the skew bench 11 %. Every run was about half as long as in the CI run of commit 22e4349 on an
 earlier design machine (127 runs, 11.75 hours, longest run 1676 s, 5706 s for `.ci/run`), where the benches were the
 same but for the three SC benches that now carry the CT integrator as their C_g load.
+
+Since that run the start-up deck stops at 2 us instead of 3 us, 0.7 us after the slowest corner settles, so it
+simulates 36 clock cycles instead of 76. Its last 20 cycles set the final value, so a start-up slower than 1.5 us
+now reads as still moving and fails. `signoff sim` runs of the new deck at tt, ss_cold and ff_hot (three runs side
+by side, with two to five runs of other work on the machine) gave the same figures as the CI run of commit 5c5a71d,
+1.249, 1.299 and 1.174 us, with 7,828 to 8,043 time points against 14,998 to 15,687, in 181 to 195 s. The other
+whole-modulator runs keep their cycles. The RC test already stops when DONE rises, and its two 64-cycle precharges
+belong to the sequencer. The conversion window starts at a fixed cycle after the loop closes, 16 cycles after the
+sequencer's 32-cycle hold, so a shorter run would move the window and change the bits that it reads. The skew bench
+keeps its 50 ps step over the whole run, because steps that were fine only around the DAC edges moved its skew by
+up to 8.6 ps (design failures, "Skew bench with fine steps only around the DAC edges"). The sum of run times is
+left for a CI run with nothing else on the machine to measure.
 
 Before that, every deck that lacked it was moved to KLU, which gives the same figures as ngspice's default solver
 and halves the runs with short steps (the skew bench took 590 s against 1133 s and ct_ac 568 s against 1050 s side
