@@ -67,3 +67,11 @@ def test_drift_shows_a_slow_tail_of_either_sign_in_either_stage():
         # 2 mV a microsecond, and the two windows' centres lie 10 cycles (0.25 us) apart
         expected = 1e3 * (ct_tail + sc_tail) * 0.25
         assert startup.figures(record, VDD)["final_drift_mv"] == pytest.approx(expected, rel=0.05)
+
+
+def test_two_microsecond_run_reads_a_slow_start_up_as_moving():
+    # The deck stops at 2 us: a start-up at 1.3 us is read, and one at 1.7 us must fail rather than pass
+    fast = startup.figures(ramp_record(0.3e-6 / 4.5, 0.2e-6 / 4.5, stop=2e-6), VDD)
+    assert fast["time_us"] == pytest.approx(1.3, abs=0.03)
+    with pytest.raises(waves.WaveError):
+        startup.figures(ramp_record(0.7e-6 / 4.5, 0.2e-6 / 4.5, stop=2e-6), VDD)
