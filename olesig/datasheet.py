@@ -292,6 +292,26 @@ def plot_levels(table, path, title):
     save(figure, path)
 
 
+def plot_trim(tau, path):
+    """b against RC before and after trim, from the loop design script."""
+    rc = np.linspace(loop.RC_MIN, loop.RC_MAX, 135)
+    ladder = loop.trim_ladder(tau)
+    nominal = int(np.argmin([abs(loop.loop_b(a2_dac, 1.0, tau) / loop.B_TARGET - 1.0) for a2_dac in ladder]))
+    untrimmed = [100 * (loop.loop_b(ladder[nominal], value, tau) / loop.B_TARGET - 1.0) for value in rc]
+    trimmed = [100 * (loop.trimmed_b(value, tau, tau) / loop.B_TARGET - 1.0) for value in rc]
+    figure, axis = plt.subplots(figsize=PLOT_SIZE)
+    axis.plot(rc, untrimmed, label=f"TRIM = {nominal} at every RC")
+    axis.plot(rc, trimmed, label="TRIM from the summed count")
+    for bound in (-100 * loop.B_TOLERANCE, 100 * loop.B_TOLERANCE):
+        axis.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("RC against nominal")
+    axis.set_ylabel("b against 0.4 (%)")
+    axis.set_title("Loop coefficient b before and after trim (loop design script)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    save(figure, path)
+
+
 def write_plots(model, out, model_run):
     out.mkdir(parents=True, exist_ok=True)
     plot_spectrum(model["spectrum_worst.csv"], out / "datasheet_spectrum.png",
@@ -435,6 +455,11 @@ def render(context):
         f"{loop.RC_MAX}. For example, a count of {nominal} gives code {table[nominal]}.",
         "",
         list_table(("Summed count", "TRIM", "a2'", "C-DAC (fF)"), trim_rows(tau), (30, 15, 25, 30)),
+        "The plot shows b over the RC range with one code for every part and with the code that each part's count "
+        "selects, from the loop design script at the design's loop delay. The steps come from the count's rounding.",
+        "",
+        ".. image:: datasheet_trim.png",
+        "",
         "Performance",
         "-----------",
         "",
@@ -549,6 +574,7 @@ def build(args):
         "plots": write_plots(model, args.out, args.model_run) if model else [],
     }
     args.out.mkdir(parents=True, exist_ok=True)
+    plot_trim(0.5 + loop.T_D / loop.PERIOD, args.out / "datasheet_trim.png")
     (args.out / "datasheet.rst").write_text(render(context))
     return context
 

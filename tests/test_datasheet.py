@@ -84,7 +84,7 @@ def test_trim_table_follows_the_loop(tmp_path):
 
 def test_plots_are_small_and_say_what_made_them(tmp_path):
     assert datasheet.main(arguments(tmp_path)) == 0
-    for name in ("datasheet_spectrum.png", "datasheet_sndr.png", "datasheet_alias.png"):
+    for name in ("datasheet_spectrum.png", "datasheet_sndr.png", "datasheet_alias.png", "datasheet_trim.png"):
         data = (tmp_path / name).read_bytes()
         assert data.startswith(b"\x89PNG") and len(data) < 80_000
         assert b"olesig/datasheet.py" in data
@@ -93,7 +93,7 @@ def test_plots_are_small_and_say_what_made_them(tmp_path):
 
 def test_without_a_model_run_the_plots_are_left_out(tmp_path):
     assert datasheet.main(arguments(tmp_path, model=False)) == 0
-    assert not list(tmp_path.glob("datasheet_*.png"))
+    assert [path.name for path in tmp_path.glob("datasheet_*.png")] == ["datasheet_trim.png"]
     assert "is not built yet" in (tmp_path / "datasheet.rst").read_text()
 
 
