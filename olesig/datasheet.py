@@ -463,10 +463,10 @@ def render(context):
         "Performance",
         "-----------",
         "",
-        f"The corners are {corner_sentence(context['corner_tables'])}. Mismatch samples use fixed seeds. The level is the one "
-        "that signoff gives a row. A row reads schematic while any cell in its bench is a schematic, and the "
-        "CT integrator is its extracted layout (capacitance only) in every bench. Figures at the model level come "
-        "from the real-number model.",
+        f"The corners are {corner_sentence(context['corner_tables'])}. Mismatch samples use fixed seeds. The "
+        "Level column gives the label that signoff puts on each row. signoff calls a row schematic while any cell "
+        "of its bench is a schematic, although the CT integrator is its extracted layout (capacitance only) in "
+        "every bench. Rows labelled model come from the real-number model.",
         "",
         f"The {runs[0]} ended SIGNOFF {context['report']['verdict']}, with {met} of its {len(items)} rows met. "
         "What is not met is listed at the end.",
