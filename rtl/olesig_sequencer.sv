@@ -1,9 +1,10 @@
 // Sequencer of the Olesig modulator.
-// After reset, or after any later change of MODE, it holds both integrators at zero, for 32 cycles before run mode and
-// 64 before either test. In run mode it then closes the loop. The RC test precharges y1 to +V_TEST, ramps it back with a forced DAC bit and counts cycles until
-// the comparator trips, then repeats with the other polarity and reports the sum. The impulse test forces a single
-// DAC cycle and leaves the loop open. The comparator is read on the falling clock edge, when its SR latch has
-// settled, and used on the next rising edge.
+// After reset, or after any later change of MODE, it holds both integrators at zero, for 32 cycles before run mode
+// and 64 before either test. In run mode it then closes the loop. The RC test precharges y1 to +V_TEST, ramps it back
+// with a forced DAC bit and counts cycles until the comparator trips, then repeats with the other polarity and counts
+// on, so COUNT ends as the sum of both ramps. A count that reaches 255 ends the test as a time-out. The impulse test
+// forces a single DAC cycle and leaves the loop open. The comparator is read on the falling clock edge, when its SR
+// latch has settled, and used on the next rising edge.
 module olesig_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -55,8 +56,6 @@ module olesig_sequencer (
   logic [1:0] mode_q;
   logic [5:0] timer, timer_next;
   logic       polarity, polarity_next;
-  logic [7:0] ramp, ramp_next;
-  logic [7:0] first_count, first_count_next;
   logic [7:0] count_next;
   logic       done_next;
   logic       comp_q;
@@ -123,56 +122,49 @@ module olesig_sequencer (
 
   // Next state
   always_comb begin
-    state_next       = state;
-    timer_next       = timer;
-    polarity_next    = polarity;
-    ramp_next        = ramp;
-    first_count_next = first_count;
-    count_next       = count;
-    done_next        = done;
+    state_next    = state;
+    timer_next    = timer;
+    polarity_next = polarity;
+    count_next    = count;
+    done_next     = done;
 
     // The first edge after reset only takes MODE, so run mode leaves the hold at the 32nd edge and the tests at the 64th
     if (started && mode != mode_q) begin
-      state_next       = HOLD;
-      timer_next       = '0;
-      polarity_next    = 1'b0;
-      ramp_next        = '0;
-      first_count_next = '0;
-      count_next       = '0;
-      done_next        = 1'b0;
+      state_next    = HOLD;
+      timer_next    = '0;
+      polarity_next = 1'b0;
+      count_next    = '0;
+      done_next     = 1'b0;
     end else begin
       case (state)
         HOLD: begin
           timer_next = timer + 6'd1;
           if (mode == MODE_RUN && timer == 6'(RUN_HOLD_CYCLES - 1)) begin
-            ramp_next  = '0;
             state_next = RUN;
           end else if (timer == 6'(HOLD_CYCLES - 1)) begin
-            ramp_next = '0;
             case (mode)
-              MODE_RUN:     state_next = RUN;
               MODE_RC_TEST: state_next = RAMP;
               MODE_IMPULSE: state_next = PULSE;
-              default:      timer_next = timer;
+              default: ;
             endcase
           end
         end
 
         // The first ramp runs down from +V_TEST until the comparator reads 0, the second up until it reads 1
         RAMP: begin
-          if (comp_q == polarity || ramp == 8'hff) begin
-            timer_next = '0;
+          if (comp_q == polarity) begin
             if (!polarity) begin
-              first_count_next = ramp;
-              polarity_next    = 1'b1;
-              state_next       = HOLD;
+              polarity_next = 1'b1;
+              state_next    = HOLD;
             end else begin
-              count_next = (9'(first_count) + 9'(ramp) > 9'd255) ? 8'hff : first_count + ramp;
               done_next  = 1'b1;
               state_next = FINISH;
             end
+          end else if (count == 8'hff) begin
+            done_next  = 1'b1;
+            state_next = FINISH;
           end else begin
-            ramp_next = ramp + 8'd1;
+            count_next = count + 8'd1;
           end
         end
 
@@ -187,27 +179,23 @@ module olesig_sequencer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= HOLD;
-      started     <= 1'b0;
-      mode_q      <= MODE_RUN;
-      timer       <= '0;
-      polarity    <= 1'b0;
-      ramp        <= '0;
-      first_count <= '0;
-      count       <= '0;
-      done        <= 1'b0;
-      controls    <= decode(HOLD, 1'b0);
+      state    <= HOLD;
+      started  <= 1'b0;
+      mode_q   <= MODE_RUN;
+      timer    <= '0;
+      polarity <= 1'b0;
+      count    <= '0;
+      done     <= 1'b0;
+      controls <= decode(HOLD, 1'b0);
     end else begin
-      state       <= state_next;
-      started     <= 1'b1;
-      mode_q      <= mode;
-      timer       <= timer_next;
-      polarity    <= polarity_next;
-      ramp        <= ramp_next;
-      first_count <= first_count_next;
-      count       <= count_next;
-      done        <= done_next;
-      controls    <= controls_next;
+      state    <= state_next;
+      started  <= 1'b1;
+      mode_q   <= mode;
+      timer    <= timer_next;
+      polarity <= polarity_next;
+      count    <= count_next;
+      done     <= done_next;
+      controls <= controls_next;
     end
   end
 
