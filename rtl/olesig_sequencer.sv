@@ -2,9 +2,9 @@
 // After reset, or after any later change of MODE, it holds both integrators at zero, for 32 cycles before run mode
 // and 64 before either test. In run mode it then closes the loop. The RC test precharges y1 to +V_TEST, ramps it back
 // with a forced DAC bit and counts cycles until the comparator trips, then repeats with the other polarity and counts
-// on, so COUNT ends as the sum of both ramps. A count that reaches 255 ends the test as a time-out. The impulse test
-// forces a single DAC cycle and leaves the loop open. The comparator is read on the falling clock edge, when its SR
-// latch has settled, and used on the next rising edge.
+// on, so the count ends as the sum of both ramps. A count that reaches 255 ends the test as a time-out. The impulse
+// test forces a single DAC cycle and leaves the loop open. The comparator is read on the falling clock edge, when its
+// SR latch has settled, and used on the next rising edge.
 module olesig_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -56,7 +56,7 @@ module olesig_sequencer (
   logic [1:0] mode_q;
   logic [5:0] timer, timer_next;
   logic       polarity, polarity_next;
-  logic [7:0] count_next;
+  logic [7:0] total, total_next;
   logic       done_next;
   logic       comp_q;
   logic       started;
@@ -125,7 +125,7 @@ module olesig_sequencer (
     state_next    = state;
     timer_next    = timer;
     polarity_next = polarity;
-    count_next    = count;
+    total_next    = total;
     done_next     = done;
 
     // The first edge after reset only takes MODE, so run mode leaves the hold at the 32nd edge and the tests at the 64th
@@ -133,7 +133,7 @@ module olesig_sequencer (
       state_next    = HOLD;
       timer_next    = '0;
       polarity_next = 1'b0;
-      count_next    = '0;
+      total_next    = '0;
       done_next     = 1'b0;
     end else begin
       case (state)
@@ -160,11 +160,11 @@ module olesig_sequencer (
               done_next  = 1'b1;
               state_next = FINISH;
             end
-          end else if (count == 8'hff) begin
+          end else if (total == 8'hff) begin
             done_next  = 1'b1;
             state_next = FINISH;
           end else begin
-            count_next = count + 8'd1;
+            total_next = total + 8'd1;
           end
         end
 
@@ -184,7 +184,7 @@ module olesig_sequencer (
       mode_q   <= MODE_RUN;
       timer    <= '0;
       polarity <= 1'b0;
-      count    <= '0;
+      total    <= '0;
       done     <= 1'b0;
       controls <= decode(HOLD, 1'b0);
     end else begin
@@ -193,11 +193,14 @@ module olesig_sequencer (
       mode_q   <= mode;
       timer    <= timer_next;
       polarity <= polarity_next;
-      count    <= count_next;
+      total    <= total_next;
       done     <= done_next;
       controls <= controls_next;
     end
   end
+
+  // COUNT reads zero until DONE, so that its pins stay still during the ramps
+  assign count = done ? total : '0;
 
   assign in_en     = controls.in_en;
   assign pre       = controls.pre;

@@ -91,11 +91,7 @@ module olesig_sequencer_tb;
       fail($sformatf("controls %b, expected %s %b (compared %b)", controls, phase_name(phase), levels(phase),
                      cares(phase)));
     if (done !== expected_done) fail($sformatf("DONE %b, expected %b", done, expected_done));
-
-    // COUNT is valid only with DONE
-    if ($isunknown(count)) fail($sformatf("COUNT %b", count));
-    else if (expected_done && count != 8'(expected_count))
-      fail($sformatf("COUNT %0d, expected %0d", count, expected_count));
+    if (count !== 8'(expected_count)) fail($sformatf("COUNT %0d, expected %0d", count, expected_count));
   endtask
 
   // The next rising edges each leave the outputs in one phase
@@ -164,8 +160,8 @@ module olesig_sequencer_tb;
     return value > 255 ? 255 : value;
   endfunction
 
-  // RC test from the start of its first hold: both ramps, then DONE with the summed count. COUNT runs on through
-  // both ramps, and a ramp that has not tripped when COUNT is at 255 ends the test there as a time-out.
+  // RC test from the start of its first hold: both ramps, then DONE with the summed count. The count runs on through
+  // both ramps, and a ramp that has not tripped when it is at 255 ends the test there as a time-out.
   task automatic rc_test(input int first_hold, input int done_edges);
     int first, second;
     first  = ramp_count(1'b0);
@@ -191,7 +187,7 @@ module olesig_sequencer_tb;
       @(negedge clk);
       ones += (dout === 1'b1);
       if (dout !== 1'b0 && dout !== 1'b1) fail("DOUT unknown");
-      if (done !== 1'b0) fail($sformatf("run mode with DONE %b", done));
+      if (done !== 1'b0 || count !== 8'd0) fail($sformatf("run mode with DONE %b and COUNT %0d", done, count));
     end
     density = real'(ones) / real'(bits);
     if (density < expected - 0.01 || density > expected + 0.01)
