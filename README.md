@@ -285,18 +285,19 @@ reads DOUT on the falling edges. It prints each failure and `failures`. The scen
 |---|---|
 | Run mode at +0.25 and -0.5 of full scale | hold levels up to the 32nd edge after reset or after a MODE change, then run levels, and a DOUT density within 0.01 of 0.625 and 0.25 over 512 bits |
 | RC test at nominal RC, and at 0.73 and 1.35 times it with a comparator offset of +5 and -8 mV | a hold of 64 edges before each ramp with the legs swapped for the second, each ramp lasting its count plus one edge, then DONE and the summed count (34 + 34, 25 + 24 and 43 + 46) |
-| RC test with 120-cycle ramps, with a sum over 255, with one ramp and with both ramps timed out | a COUNT of 244 (122 + 122), then 255 in the other three |
+| RC test with 120-cycle ramps, with a sum over 255, with one ramp and with both ramps timed out | a COUNT of 244 (122 + 122), then 255 in the other three, with DONE on the edge where the count would pass 255 (the second ramp of the 152 + 152 case lasts 104 edges instead of 153, and a first ramp that times out lasts 256 edges and ends the test) |
 | Impulse test | one forced cycle with DOUT at 1, then the observe levels, and DOUT at 0 for the next 8 cycles |
 | MODE changes | mid-ramp, mid-hold, on the edge where a hold would end, for one cycle only, into 11 from the second ramp and out of it, and on the edge where the second ramp trips (which wins over DONE) |
 | Reset | mid-ramp and with DONE set, where every output takes the hold levels and COUNT and DONE clear at once |
 
-Each expected count comes from the model's values, not from the RTL. y1 starts at V_TEST R_pre / R_dac and moves
-at V_RT / (R_dac C_int) from the R-DAC edge, which comes the model's loop delay t_loop after the ramp's first edge,
-towards the level where the comparator flips (its offset referred back through Cs / Cf2). If it gets there
-t_x later, the ramp counts floor((t_x + t_loop - T/2) / T) + 2, at most 255, and the sum stops at 255. At nominal RC
-(1.53 pF) each ramp counts 34. The testbench sets R and C so that every crossing lies at least 0.2 cycle from a
-sample, and fails otherwise. The model runs without kT/C and with a CT OTA gain of 120 dB, because at 70 dB the
-OTA's leak moves a 150-cycle ramp by half a cycle.
+Each expected count comes from the model's values, not from the RTL. y1 starts at V_TEST R_pre / R_dac and moves at
+V_RT / (R_dac C_int) from the R-DAC edge, which comes the model's loop delay t_loop after the ramp's first edge,
+towards the level where the comparator flips (its offset referred back through Cs / Cf2). If it gets there t_x
+later, the ramp counts floor((t_x + t_loop - T/2) / T) + 2. The sequencer counts on through the second ramp with the
+same counter, and a ramp that has not tripped when the count is at 255 ends the test there. COUNT reads 0 until
+DONE. At nominal RC (1.53 pF) each ramp counts 34. The testbench sets R and C so that every crossing lies at least
+0.2 cycle from a sample, and fails otherwise. The model runs without kT/C and with a CT OTA gain of 120 dB, because
+at 70 dB the OTA's leak moves a 150-cycle ramp by half a cycle.
 
 ### Flow
 
@@ -327,7 +328,7 @@ carry a 5 % early and late derate. Inputs are driven by a buf_2 and outputs load
 
 ### Results
 
-These figures come from `signoff sim` of both benches on the tree of commit 0f5b1cd, at level logic: the RTL in
+These figures come from `signoff sim` of both benches on the tree of commit c9bb195, at level logic: the RTL in
 Icarus against the real-number model, and the routed netlist in OpenSTA with OpenRCX parasitics.
 
 | Row | Limit | Figure |
@@ -335,20 +336,27 @@ Icarus against the real-number model, and the routed netlist in OpenSTA with Ope
 | sequencer_reset (output bits unknown after reset) | 0 | 0, over 5,783 samples |
 | sequencer_bench (failures) | 0 | 0 |
 | flow_violations | 0 | 0 |
-| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 0.0275, 0.9408 |
-| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 1.6859, 0.2508 |
-| sequencer_size (cells, taps, fillers, decaps and diodes aside, project row) | at most 200 | 250, missed (pending) |
+| flow_setup_slow, flow_hold_slow (ns) | at least 0 | 0.0566, 0.9296 |
+| flow_setup_fast, flow_hold_fast (ns) | at least 0 | 1.6975, 0.2586 |
+| sequencer_size (cells, taps, fillers, decaps and diodes aside, project row) | at most 200 | 183 |
 
-The binding path runs from the force_en register, a set flip-flop, to its port: 0.79 ns of clock tree and 1.32 ns
-from clock to Q at the slow corner use most of the 2.5 ns. A setup margin of 0.3 ns in the flow's repair, or
-letting it change footprints, moved the slack by 2 ps at most. Synthesis gives 216 cells (51 flip-flops and a
-tie cell among them), and the routed block holds 215 of them after repair with 18 output and 4 input buffers,
-8 clock buffers and 5 hold buffers, so the block target of 200 cells is missed. ABC's area script gave 255 cells
-from synthesis against 216 from its speed script.
+Synthesis gives 150 cells (35 flip-flops and a tie cell among them). The routed block holds 144 of them after
+repair, with 18 output and 4 input buffers, 8 clock buffers, 5 hold buffers and 4 buffers added in placement. Most
+of the saving over the first design (216 cells from synthesis, 250 routed) comes from the RC test's count. One
+8-bit counter runs on through both ramps and stops at 255, where the first design kept a ramp counter, the first
+ramp's count and a clamped adder for the sum. COUNT is the counter gated with DONE, so that its pins stay still
+during the ramps. Every output is then the same edge for edge as in the first design while the count stays under
+255. Only a time-out differs, since the test now ends on the edge where the count would pass 255. The transistor RC
+test at tt (`signoff sim` of the testmode bench on the tree of commit c9bb195, extracted CT integrator and the other
+blocks as schematics) prints the same figures as in the CI run of commit 5c5a71d, a summed count of 70 against a
+prediction of 70, and writes the same waveform file.
 
-The planted logic fault, `tests/faults/count_wraps.patch`, drops the clamp of the summed count at 255. The
-sequencer bench catches it with 30 failures, all in the three scenarios whose sum passes 255. It was checked with
-`signoff run --only faults` on a configuration that held this fault and the sequencer bench alone.
+The binding path runs from the pre register, a set flip-flop, to its port: 0.74 ns of clock tree and 1.32 ns from
+clock to Q at the slow corner use most of the 2.5 ns.
+
+The planted logic fault, `tests/faults/count_wraps.patch`, drops the counter's stop at 255. The sequencer bench
+catches it with 90 failures, 30 in each of the three scenarios whose count passes 255. It was checked with `signoff
+run --only faults` on a configuration that held this fault and the sequencer bench alone.
 
 ## Layout of the repository
 
