@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs clean
+.PHONY: model model-icarus all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs clean
 
 all: netlists cosim loop layout
 
@@ -112,3 +112,21 @@ crossed-%:
 
 clean:
 	rm -rf build
+
+# Real-number model with its testbench and the sequencer, built by Verilator into build/model/olesig_model
+MODEL_SOURCES := rtl/olesig_sequencer.sv model/olesig_model.sv model/olesig_model_bench.sv
+
+all: model
+
+model: build/model/olesig_model
+
+build/model/olesig_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module olesig_model_bench \
+	  -Mdir build/model/obj -o ../olesig_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
+
+# The same testbench in Icarus
+model-icarus: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/olesig_model.vvp $(MODEL_SOURCES)
