@@ -260,15 +260,13 @@ module olesig_model #(
     end
   endtask
 
-  function automatic real now_seconds();
-    return $realtime * 1.0e-9;
-  endfunction
-
   // Sampling instant at CLK fall: Cs takes y1, the resonator packet of x2 reaches the CT summing node, and the SC
   // integrator integrates during phi2 so that x2 is ready for the comparator at CLK rise.
   always @(negedge clk) begin
-    real thermal, a2_dac, step, target, sc_gain, loading, sc_settled;
-    ct_advance(now_seconds());
+    real now, thermal, a2_dac, step, target, sc_gain, loading, sc_settled;
+    // $realtime is read into a variable first, because Verilator 5.046 truncates it inside an expression
+    now = $realtime;
+    ct_advance(now * 1.0e-9);
 
     thermal   = BOLTZMANN * (temperature + 273.15);
     y1_sample = y1;
@@ -294,7 +292,7 @@ module olesig_model #(
   // Comparator at CLK rise, then the retiming latch and the R-DAC edge at the loop delay. The controls act through
   // the same driver as the bit, so they change at that edge too.
   always @(posedge clk) begin
-    real edge_delay;
+    real now, edge_delay;
     logic next_bit;
     comp = (x2 + comp_offset) > 0.0;
 
@@ -306,7 +304,8 @@ module olesig_model #(
     if (edge_delay < 0.0) edge_delay = 0.0;
     #(edge_delay * 1.0e9);
 
-    ct_advance(now_seconds());
+    now = $realtime;
+    ct_advance(now * 1.0e-9);
     bit_q  = next_bit;
     dout   = next_bit;
     in_on  = in_en;
