@@ -254,7 +254,7 @@ module olesig_model #(
   task automatic ct_advance(real t_end);
     real step, h;
     step = period / real'(substeps);
-    while (t_now < t_end - 1.0e-18) begin
+    while (t_now < t_end - 1.0e-15) begin
       h = (t_end - t_now < step) ? t_end - t_now : step;
       ct_piece(h);
     end
@@ -276,7 +276,7 @@ module olesig_model #(
     if (res_en) begin
       y_ideal -= c_g / c_int * x2;
       y1      -= c_g / c_int * x2;
-      if (ktc_noise != 0) y_ideal += c_g / c_int * $sqrt(4.0 * thermal / c_g) * gaussian();
+      if (ktc_noise != 0 && c_g > 0.0) y_ideal += c_g / c_int * $sqrt(4.0 * thermal / c_g) * gaussian();
     end
 
     a2_dac     = (cdac_base + cdac_step * real'(trim)) / cf2;

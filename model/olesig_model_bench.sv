@@ -1,7 +1,8 @@
 // Testbench of the real-number model with the sequencer, timed as the transistor benches are (first CLK rise at
 // 5 ns, 25 ns period, reset released at 20 ns). It writes one line at every comparator instant: cycle, comparator
 // decision, retimed bit, x2 and the y1 sample behind it. With +replay=FILE ("cycle bit" lines) the listed cycles'
-// bits are forced through the mux in place of the comparator's.
+// bits are forced through the mux in place of the comparator's. With +open_loop=1 the CT integrator takes the
+// input alone (R-DAC legs on VTP and VTN, resonator and C-DAC off) and the SC stage passes y1 to the comparator.
 `timescale 1ns / 1fs
 
 module olesig_model_bench;
@@ -12,6 +13,7 @@ module olesig_model_bench;
   string out_name   = "model.txt";
   string replay_name;
   bit    replaying  = 1'b0;
+  int    open_loop  = 0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -32,9 +34,12 @@ module olesig_model_bench;
     .in_en, .pre, .rdac_en, .t_swap, .cdac_en, .res_en, .pass, .force_en, .force_bit, .count, .done
   );
 
+  wire open = open_loop != 0;
+
   olesig_model model (
-    .clk, .in_en, .pre, .rdac_en, .t_swap, .cdac_en, .res_en, .pass,
-    .force_en(force_en | replay_en), .force_bit(replay_en ? replay_bit : force_bit),
+    .clk, .in_en(open | in_en), .pre(!open & pre), .rdac_en(!open & rdac_en), .t_swap(!open & t_swap),
+    .cdac_en(!open & cdac_en), .res_en(!open & res_en), .pass(open | pass),
+    .force_en(open | force_en | replay_en), .force_bit(!open & (replay_en ? replay_bit : force_bit)),
     .trim, .comp, .dout
   );
 
@@ -44,6 +49,7 @@ module olesig_model_bench;
     void'($value$plusargs("mode_code=%d", mode_code));
     void'($value$plusargs("trim_code=%d", trim_code));
     void'($value$plusargs("out=%s", out_name));
+    void'($value$plusargs("open_loop=%d", open_loop));
     mode = 2'(mode_code);
     trim = 3'(trim_code);
 
