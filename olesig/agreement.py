@@ -4,6 +4,12 @@ The transistor run is the conversion deck at +0.5 of full scale. The model runs 
 characterisations give at this corner, and without noise as the transient has none: once on its own, for the bit
 density, and once with the transistor run's bits forced through its mux, so that its x2 at every comparator instant
 can be set against the transistor x2.
+
+With the loop open, a state that differs at the start of the window stays in x2 for good. The switches that change
+state when the loop closes leave y1 about 20 mV off at tt, which x2 integrates into tens of % of full scale over the
+window. The difference is therefore taken after removing the loop filter's free response (a y1 and an x2 at the
+window's start, and a constant charge into y1 each cycle), fitted by least squares. A wrong coefficient leaves an
+error that follows the signal, which the fit cannot remove.
 """
 
 import argparse
@@ -12,7 +18,7 @@ import sys
 
 import numpy as np
 
-from olesig import conversion, model, testmode, waves
+from olesig import conversion, loop, model, testmode, waves
 
 ROOT = model.ROOT
 VIN = 0.5
@@ -62,7 +68,7 @@ def write_replay(path, cycles, bits):
 
 
 def x2_error_pct(model_x2, transistor_x2):
-    """Largest difference of x2 over the window, in % of full scale (1 V differential)."""
+    """Largest difference of x2 over the window, in % of full scale (1 V differential), and its rms."""
     model_x2, transistor_x2 = np.asarray(model_x2, float), np.asarray(transistor_x2, float)
     if model_x2.shape != transistor_x2.shape or model_x2.size == 0:
         raise AgreementError("x2 records of different lengths")
@@ -70,6 +76,35 @@ def x2_error_pct(model_x2, transistor_x2):
         raise AgreementError("an x2 record holds a value that is not a number")
     difference = model_x2 - transistor_x2
     return 100.0 * float(np.max(np.abs(difference))), 100.0 * float(np.sqrt(np.mean(difference ** 2)))
+
+
+def free_responses(count, c1=loop.C1, g=loop.G):
+    """x2 of the open loop filter over count cycles for a unit y1 at the start, a unit x2 at the start, and a unit
+    charge into y1 every cycle, in the order of loop.loop_bits (sample, resonator packet, SC step)."""
+    columns = []
+    for y1_start, x2_start, drive in ((1.0, 0.0, 0.0), (0.0, 1.0, 0.0), (0.0, 0.0, 1.0)):
+        y1, x2 = y1_start, x2_start
+        column = []
+        for _ in range(count):
+            column.append(x2)
+            sample = y1
+            y1 += drive - g * x2
+            x2 += c1 * sample
+        columns.append(column)
+    return np.column_stack(columns)
+
+
+def x2_residual_pct(model_x2, transistor_x2):
+    """Largest difference of x2 over the window after the free response is fitted out, in % of full scale, and the
+    fitted y1 and x2 at the start and charge a cycle."""
+    x2_error_pct(model_x2, transistor_x2)
+    difference = np.asarray(model_x2, float) - np.asarray(transistor_x2, float)
+    if difference.size < 8:
+        raise AgreementError(f"{difference.size} cycles are too few to fit the free response")
+    basis = free_responses(difference.size)
+    coefficients, *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    residual = difference - basis @ coefficients
+    return 100.0 * float(np.max(np.abs(residual))), coefficients
 
 
 def replay_x2(parameters, folder, cycles, bits, trim=TRIM, vin=VIN, name="replay"):
@@ -107,7 +142,8 @@ def main(argv=None):
         model_density_pct = model_density(parameters, folder)
 
         model_x2 = replay_x2(parameters, folder, cycles, bits)
-        worst, rms = x2_error_pct(model_x2[window], transistor_x2[window])
+        raw, rms = x2_error_pct(model_x2[window], transistor_x2[window])
+        worst, (y1_start, x2_start, charge) = x2_residual_pct(model_x2[window], transistor_x2[window])
     except (model.ModelError, AgreementError, testmode.TestModeError, waves.WaveError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
@@ -115,7 +151,11 @@ def main(argv=None):
     print(f"model_density_pct_fs = {model_density_pct:.4g}")
     print(f"density_error_pct_fs = {model_density_pct - transistor_density:.4g}")
     print(f"x2_error_pct_fs = {worst:.4g}")
-    print(f"x2_error_rms_pct_fs = {rms:.4g}")
+    print(f"x2_error_raw_pct_fs = {raw:.4g}")
+    print(f"x2_error_raw_rms_pct_fs = {rms:.4g}")
+    print(f"x2_fit_y1_start_mv = {1e3 * y1_start:.4g}")
+    print(f"x2_fit_x2_start_mv = {1e3 * x2_start:.4g}")
+    print(f"x2_fit_charge_mv = {1e3 * charge:.4g}")
     print(f"transistor_x2_peak_v = {float(np.max(np.abs(transistor_x2[window]))):.4g}")
     return 0
 

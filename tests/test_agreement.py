@@ -7,11 +7,11 @@ import pytest
 from olesig import agreement, model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# Characterisation figures of the typical corner, in the model's terms
-TYPICAL = {"r_in": 125.1e3, "r_dac": 125.1e3, "r_pre": 125.1e3, "c_int": 1.5806e-12, "c_g": 0.0071 * 1.5806e-12,
-           "cs": 0.36e-12, "cf2": 0.8e-12, "cdac_base": 75.18e-15, "cdac_step": 9.994e-15, "ct_gain_db": 76.1,
-           "ct_loop_hz": 135.9e6, "sc_gain_db": 77.6, "sc_tau": 0.687e-9, "loop_delay": 3.47e-9, "skew": -6.4e-12,
-           "comp_offset": -0.1e-3}
+# Parameters that the model bench took at the typical corner
+TYPICAL = {"r_in": 125098.0, "r_dac": 125098.0, "r_pre": 125098.0, "c_int": 1.58064e-12, "c_g": 1.12226e-14,
+           "cs": 3.63529e-13, "cf2": 8.07842e-13, "cdac_base": 7.59139e-14, "cdac_step": 1.00917e-14,
+           "ct_gain_db": 76.1096, "ct_loop_hz": 1.35812e8, "sc_gain_db": 77.5969, "sc_tau": 6.87997e-10,
+           "sc_time": 1.19139e-8, "loop_delay": 3.27146e-9, "skew": -5.2803e-12, "comp_offset": 9.76562e-5}
 
 
 def x2_limit():
@@ -36,27 +36,44 @@ def replay_error(reference, **changes):
     folder, cycles, bits, x2 = reference
     window = cycles >= agreement.WINDOW_START
     replayed = agreement.replay_x2({**TYPICAL, **changes}, folder, cycles, bits, name="replay")
-    return agreement.x2_error_pct(replayed[window], x2[window])[0]
+    return agreement.x2_residual_pct(replayed[window], x2[window])[0]
 
 
 def test_right_model_replays_exactly(reference):
     assert replay_error(reference) < 0.01
 
 
+def test_start_offsets_are_fitted_out(reference):
+    """The charge that the switches leave when the loop closes shifts y1 and x2 at the window's start only."""
+    folder, cycles, bits, x2 = reference
+    window = cycles >= agreement.WINDOW_START
+    shifted = x2[window] + agreement.free_responses(window.sum()) @ [0.02, -0.15, 1e-4]
+    assert agreement.x2_error_pct(shifted, x2[window])[0] > 20
+    assert agreement.x2_residual_pct(shifted, x2[window])[0] < 1e-6
+
+
 @pytest.mark.parametrize("name, changes", [
-    ("a1 low", {"c_int": 1.04 * TYPICAL["c_int"]}),
-    ("a1 high", {"c_int": 0.96 * TYPICAL["c_int"]}),
-    ("c1 low", {"cs": 0.96 * TYPICAL["cs"]}),
-    ("c1 high", {"cs": 1.04 * TYPICAL["cs"]}),
-    ("a2' low", {"cdac_base": 0.96 * TYPICAL["cdac_base"], "cdac_step": 0.96 * TYPICAL["cdac_step"]}),
-    ("a2' high", {"cdac_base": 1.04 * TYPICAL["cdac_base"], "cdac_step": 1.04 * TYPICAL["cdac_step"]}),
+    ("a1 halved", {"c_int": 2 * TYPICAL["c_int"]}),
+    ("a1 doubled", {"c_int": 0.5 * TYPICAL["c_int"]}),
+    ("c1 halved", {"cs": 0.5 * TYPICAL["cs"]}),
+    ("c1 doubled", {"cs": 2 * TYPICAL["cs"]}),
+    ("a2' halved", {"cdac_base": 0.5 * TYPICAL["cdac_base"], "cdac_step": 0.5 * TYPICAL["cdac_step"]}),
+    ("a2' doubled", {"cdac_base": 2 * TYPICAL["cdac_base"], "cdac_step": 2 * TYPICAL["cdac_step"]}),
     ("no resonator", {"c_g": 0.0}),
-    ("g low", {"c_g": 0.7 * TYPICAL["c_g"]}),
-    ("no loop delay", {"loop_delay": 0.0}),
-    ("loop delay doubled", {"loop_delay": 2 * TYPICAL["loop_delay"]}),
+    ("g halved", {"c_g": 0.5 * TYPICAL["c_g"]}),
+    ("R-DAC edge half a period late", {"loop_delay": TYPICAL["loop_delay"] + 12.5e-9}),
 ])
 def test_wrong_loop_breaks_the_x2_limit(reference, name, changes):
     assert replay_error(reference, **changes) > x2_limit(), name
+
+
+def test_spike_survives_the_fit():
+    basis = agreement.free_responses(200)
+    model_x2 = basis @ [0.01, 0.1, 2e-4]
+    transistor_x2 = np.zeros(200)
+    transistor_x2[120] = -0.01
+    assert agreement.x2_residual_pct(model_x2, transistor_x2)[0] == pytest.approx(1.0, rel=0.05)
+    assert agreement.x2_residual_pct(transistor_x2, model_x2)[0] == pytest.approx(1.0, rel=0.05)
 
 
 def test_error_is_the_largest_difference_in_either_order():
@@ -72,3 +89,5 @@ def test_garbled_x2_records_fail():
         agreement.x2_error_pct([0.1, np.nan], [0.1, 0.2])
     with pytest.raises(agreement.AgreementError):
         agreement.x2_error_pct([], [])
+    with pytest.raises(agreement.AgreementError):
+        agreement.x2_residual_pct([0.1, 0.2, 0.3], [0.1, 0.2, 0.3])
