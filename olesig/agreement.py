@@ -5,9 +5,9 @@ characterisations give at this corner, and without noise as the transient has no
 density, and once with the transistor run's bits forced through its mux, so that its x2 at every comparator instant
 can be set against the transistor x2.
 
-With the loop open, a state that differs at the start of the window stays in x2 for good. The switches that change
-state when the loop closes leave y1 about 20 mV off at tt, which x2 integrates into tens of % of full scale over the
-window. The difference is therefore taken after removing the loop filter's free response (a y1 and an x2 at the
+With the loop open, a state that differs at the start of the window stays in x2 for good. At tt the transistor y1
+steps by about 18 mV at the clock edge that closes the loop, which the model does not do, and x2 integrates that into
+tens of % of full scale over the window. The difference is therefore taken after removing the loop filter's free response (a y1 and an x2 at the
 window's start, and a constant charge into y1 each cycle), fitted by least squares. A wrong coefficient leaves an
 error that follows the signal, which the fit cannot remove.
 """

@@ -492,6 +492,22 @@ def corner_trim(figures):
 
 
 # Model runs
+def plusarg_value(key, value):
+    """A plusarg's text. Numbers of every kind go as plain decimals, since the model reads them with %d and %f and
+    takes anything else for zero without a word (the repr of a NumPy float is np.float64(...))."""
+    if isinstance(value, (bool, np.bool_)):
+        raise ModelError(f"{key} = {value!r} is not a number or a name")
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        if not math.isfinite(value):
+            raise ModelError(f"{key} = {value!r} is not finite")
+        return repr(float(value))
+    if isinstance(value, (str, pathlib.Path)) and re.fullmatch(r"[\w./-]+", str(value)):
+        return str(value)
+    raise ModelError(f"{key} = {value!r} is not a number or a name")
+
+
 def run_model(parameters, folder, name, cycles, binary=MODEL_BINARY, **bench):
     """One model testbench run; returns its record."""
     binary = pathlib.Path(binary)
@@ -499,8 +515,7 @@ def run_model(parameters, folder, name, cycles, binary=MODEL_BINARY, **bench):
         raise ModelError(f"{binary} is not built (make model)")
     out = pathlib.Path(folder) / f"{name}.txt"
     arguments = [str(binary), f"+cycles={cycles}", f"+out={out}"]
-    arguments += [f"+{key}={value!r}" if isinstance(value, float) else f"+{key}={value}"
-                  for key, value in {**parameters, **bench}.items()]
+    arguments += [f"+{key}={plusarg_value(key, value)}" for key, value in {**parameters, **bench}.items()]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"the model stopped: {result.stderr.strip() or result.stdout.strip()}")

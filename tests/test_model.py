@@ -76,3 +76,16 @@ def test_sub_step_halving_moves_the_ct_response_little(tmp_path):
 def test_missing_model_binary_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_model({}, tmp_path, "none", 10, binary=tmp_path / "absent")
+
+
+def test_numpy_numbers_reach_the_model_as_numbers(tmp_path):
+    plain = model.run_model({"input_dc": 0.5, "skew": -4.0e-10}, tmp_path, "plain", 120)
+    numpy = model.run_model({"input_dc": np.float64(0.5), "skew": np.float64(-4.0e-10)}, tmp_path, "numpy", 120)
+    without = model.run_model({"input_dc": 0.5}, tmp_path, "without", 120)
+    assert np.array_equal(plain["x2"], numpy["x2"])
+    assert not np.array_equal(plain["x2"], without["x2"])
+    assert model.plusarg_value("trim_code", np.int64(3)) == "3"
+    with pytest.raises(model.ModelError):
+        model.plusarg_value("skew", float("nan"))
+    with pytest.raises(model.ModelError):
+        model.plusarg_value("skew", [1.0])
