@@ -574,8 +574,7 @@ def write_csv(path, header, rows):
 
 def spectrum_rows(levels):
     frequency, dbfs = spectrum.spectrum_dbfs(levels)
-    keep = frequency <= 4 * spectrum.BAND
-    return [(f"{f:.1f}", f"{d:.2f}") for f, d in zip(frequency[keep], dbfs[keep])]
+    return [(f"{f:.1f}", f"{d:.2f}") for f, d in zip(frequency, dbfs)]
 
 
 def environment():
