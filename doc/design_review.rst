@@ -6,7 +6,7 @@ below comes with a concrete failing case, worked from the DT prototype's differe
 files or the plan's budgets. A second review of the plan added cases S1 to S4, and the review of the first circuit, with its netlists and
 waveforms, added R16 to R24. R25 to R28 were found while the corners were crossed and the core was drawn, and R29 to R33 when the drawn
 circuit was read against its loop design and its block targets. The review of the drawn core added R34 to R40, of
-which R35 is built so far, and R41 was found while the benches were read against the cells. The last column names the test or
+which R35 to R38 are built so far, and R41 was found while the benches were read against the cells. The last column names the test or
 run that covers the fix, and "not built yet" means that the covering part is on the pending list.
 
 .. list-table::
@@ -223,6 +223,32 @@ run that covers the fix, and "not built yet" means that the covering part is on 
        OTA that its LVS needs.
      - ``signoff run signoff/ct_integrator.toml`` (SIGNOFF PASS, ct_pm_cm on the extracted core), and ct_ac in the
        modulator's configuration with the same figures.
+   * - R36. A model that samples the input once a cycle aliases a tone at fs - 300 kHz with no rejection, and one
+       stepped a few times a cycle gives a rejection set by its step rather than by the RC integrator.
+     - serious
+     - The model's CT integrator integrates the input in closed form over sub-steps of T/16 and between the R-DAC
+       edges, with the OTA's gain as a leak and its loop crossover as a first-order lag. Halving the sub-step moved
+       the alias rejection (42.93, 42.83 and 43.10 dB) by 0.09, 0.03 and 0.11 dB at tt, ss_cold and ff_hot.
+     - ``tests/test_model.py`` (the closed-form response of an RC integrator to a tone at fs - 300 kHz), and the
+       model bench's rows alias and alias_step. A transistor run with that tone is not part of the model bench.
+   * - R37. The benches that measure what the model needs take minutes each (ct_ac 182 to 404 s, the skew bench
+       516 to 743 s under load), so a model bench that reran them at three corners would add about an hour of runs.
+     - minor
+     - The model bench makes short characterisations of its own: one leg state and clock phase of ct_ac, a
+       .noise run, the RC test's element deck, sc_ac and comparator_offset as they are, and the skew bench cut to
+       20 cycles. It took 308, 297 and 263 s at tt, ss_cold and ff_hot with other runs on the machine.
+     - The model bench's run times, and the README's table of each short characterisation beside its full bench.
+   * - R38. One bit moves the mean of 200 bits by 1 % of full scale, and a model with a1 or a2' halved or doubled,
+       no resonator or no loop delay lands within 1 % of the right one at zero input, so the agreement row cannot
+       fail.
+     - serious
+     - The agreement bench runs at +0.5 of full scale with trim code 3, and also replays the transistor run's bits
+       through the model and compares x2 at the comparator instants. The loop filter's free response is fitted out
+       first, because the transistor y1 steps by about 18 mV when the loop closes and the open loop would carry
+       that into x2 for good. The project row model_x2 holds the rest to 2 % of full scale.
+     - ``tests/test_agreement.py`` (a1, c1 and a2' halved and doubled, no resonator, g halved, and the R-DAC edge
+       half a period late, each 6 to 250 % of full scale), and the agreement bench's rows model_agreement and
+       model_x2.
    * - R41. sc_settle, sc_swing and sc_feedback carried their own copy of the C_g branch and of the CT bias mirror.
        The copy had drifted from the cell: 10.7 fF instead of 9.77 fF, 1 and 2 um switches instead of 0.42 um, and
        the far plate on VCM instead of the CT virtual ground.

@@ -330,3 +330,23 @@ Stale copies of the C_g branch in the SC benches
    and five times wider than the cell's, and its far plate on VCM instead of the CT virtual ground. The benches now
    instantiate ct_integrator itself, held at zero by S_pre with C_g switched by the clock, and the figures moved by
    less than their last printed digit where they were compared (sc_feedback at the three corners).
+
+Model time truncated by Verilator
+   The first Verilator build of the model gave records that differed from Icarus from the cycle where the loop
+   closes. Verilator 5.046 evaluated ``$realtime * 1.0e-9`` inside an expression at whole nanoseconds, so the CT
+   integrator stopped 0.5 ns short of every falling edge. The model now reads ``$realtime`` into a variable first,
+   and both simulators give the same record to the last printed digit, noise, skew and wander included.
+
+Operating point of the .noise run
+   The CT integrator's ``.noise`` run has to use ngspice's default solver, because KLU breaks ``.noise``. Its own
+   operating point did not converge with the default gmin steps ("Too many iterations without convergence"), and
+   when it was given the balance that the KLU deck had found, or a bisection over a bracket of 0.4 mV around it,
+   y1 came out railed at -1.1 to -1.4 V. The noise deck now makes its own bisection over the whole 50 mV bracket,
+   with 500 iterations and 50 gmin steps allowed, and takes about 115 s.
+
+x2 replay carried the loop closure
+   The first comparison of the model's x2 with the transistor x2, with the transistor bits replayed, read 33 % of
+   full scale at tt. Cycle by cycle the two agreed on each step of y1 to 0.2 mV and on the C-DAC step, but the
+   transistor y1 stepped by about 18 mV at the clock edge that closes the loop, and with the loop open x2 integrates
+   that offset for good. The comparison now fits out the loop filter's free response before it takes the largest
+   difference, which left 0.82 % at tt.
