@@ -157,6 +157,7 @@ with the drawn core extracted in every bench.
 | `make check` | Builds everything from source, runs the tests and then `signoff run` whole on each configuration in `signoff/`. CI runs this through `.ci/run`, which also prints the sum of the sign-off's run times |
 | `make layout` | Draws `build/layout/ct_integrator.gds` with Magic in about 4 s (also part of `make all`); `make layout-picture` renews `doc/ct_integrator_layout.png` |
 | `make timing` | Runs the conversion deck cut to 100 clock cycles at tt and prints its CPU seconds a cycle |
+| `make model` | Builds the real-number model and its testbench with Verilator into `build/model/olesig_model` (also part of `make all`); `make model-icarus` builds the same with Icarus Verilog |
 | `make -j7 crossed` | Runs each block's shortest bench once at the crossed corners of `records/crossed.toml` (outside CI), each run in its own folder, with the logs and `summary.txt` in `build/crossed` |
 
 `make main` and `make check` start with `make setup`, which installs NumPy, Matplotlib and pytest from PyPI. The
@@ -192,6 +193,134 @@ which 1.35 fF remains in differential mode, so the MIM is drawn at 9.77 fF, and 
 with 67 fF of wiring. On the first drawing (CI run of commit f140101) the extracted wiring added about 230 fF to each
 virtual ground, 125 to 132 fF to each leg node, about 3 % to C_int and 2.1 fF across each 10.7 fF C_g.
 
+## The real-number model
+
+`model/olesig_model.sv` is a SystemVerilog model of the analog path, written as the loop's difference equations.
+The CT integrator is advanced in closed form between events: sub-steps of T/16, the sampling instant at CLK fall and
+each R-DAC edge. Over each piece it integrates the input (DC plus one tone) exactly, with the leak that the OTA's
+finite gain gives through the resistors on the summing node, and the OTA's bandwidth acts as a first-order lag at the
+loop's crossover. So a tone near fs is filtered as the RC integrator filters it, not aliased. The R-DAC is NRZ from
+the loop delay after CLK rise, its 0-to-1 and 1-to-0 edges differ by the skew, and each edge wanders by a seeded
+Gaussian draw. The SC integrator takes c1 y1 and the C-DAC step (TRIM[2:0] on the ladder of `olesig/loop.py`) with
+the leak and gain error of its finite OTA gain and the incomplete settling of phi2, the comparator adds its offset,
+and the resonator moves g x2 into the CT summing node once a cycle. Noise is a seeded sequence: the CT integrator's
+input-referred density from `.noise` over the band, and kT/C of Cs and C_g. ngspice has no periodic noise analysis, so
+these noise figures are estimates. The model obeys the sequencer's controls (hold with S_pre, RC test with T_SWAP,
+impulse test, pass-through), so the sequencer's own bench runs around it.
+
+Every circuit figure is a parameter with the nominal design value as its default, and each can be set at run time by
+a plusarg of the same name (`+r_in=125.1e3`). `model/olesig_model_bench.sv` runs the model with the sequencer, timed
+like the transistor benches, and writes one line per comparator instant. `make model` builds it with Verilator into
+`build/model/olesig_model` (part of `make all`), and `make model-icarus` builds the same testbench with Icarus
+Verilog, which gives the same record to the last printed digit.
+
+### Model bench
+
+The command bench `model` (`python3 -m olesig.model`) first characterises the blocks at the run's corner, through
+the same header and netlists as every other bench, and then runs the model with what it measured:
+
+| Model parameter | Characterisation in the model bench | Full bench that measures the same figure |
+|---|---|---|
+| ct_gain_db, ct_loop_hz | CT integrator in run mode, bit at 1, phi1 state, SC load, balanced by bisection, DM loop broken at the cell's pins (OTA gain at 10 Hz, loop crossover) | ct_ac (two leg states, both phases, CM loop too) |
+| ct_noise | `.noise` of the same circuit without KLU, 1.22 to 625 kHz, input-referred to the input, devices of ct_integrator only | none |
+| r_in, r_dac, r_pre, c_int | R_pre,path from the settled precharge current and C_int from its time constant | testmode (the same deck) |
+| cs, cf2, c_g, cdac_base, cdac_step | design ratios of `olesig/loop.py`, scaled by the measured C_int for kT/C | none |
+| sc_gain_db, sc_tau | sc_ac unchanged (DC gain, and 1 / (2 pi f) at the loop crossover) | sc_ac |
+| comp_offset | comparator_offset unchanged, nominal netlist | comparator_offset (30 samples) |
+| loop_delay, skew, wander, sc_time | the skew bench cut to 20 cycles (1100 twice, 1010 three times, 8-cycle windows), leg crossing after CLK rise less the lag of PHI1E after CLK fall, PHI2 width | rdac_skew (36 cycles, 3 mismatch samples), clock_gen |
+
+The trim code is the one that the RC-test table gives for the count predicted from the measured R_pre,path, C_int
+and DAC edge. The spectrum is 32,768 bits after 512 settling cycles, Hann-squared, at 61, 125 and 185 kHz from -12 to
+-1 dBFS in 1 dB steps, and the peak SNDR is the worst tone's best level. The alias tone is at fs - 300 kHz, -6 dBFS,
+and its run is repeated with the sub-step halved. The bench writes `sndr_levels.csv`, `spectrum_worst.csv` and
+`alias_spectrum.csv` in its run folder for the datasheet.
+
+The characterisations beside the full benches (schematic cells with the extracted CT integrator; model bench runs
+`build/run/model_CORNER` on the tree of commit b504e16, full benches from the CI run of commit 5c5a71d):
+
+| Figure | tt short / full | ss_cold short / full | ff_hot short / full |
+|---|---|---|---|
+| CT OTA gain (dB) | 76.11 / 76.11 | 76.59 / 76.59 | 73.75 / 73.75 |
+| CT OTA unity-gain frequency (MHz) | 133.73 / 133.73 | 170.06 / 170.06 | 107.22 / 107.22 |
+| CT loop crossover, legs on the references, phi1 (MHz) | 135.81 / 135.81 | 155.19 / 155.19 | 111.20 / 111.20 |
+| R_pre,path (kOhm) / C_int (pF) | 125.098 / 1.5806, same | 103.368 / 1.3982, same | 152.712 / 1.7705, same |
+| SC OTA gain (dB) / loop crossover (MHz) | 77.60 / 231.3, same | 77.16 / 408.4, same | 74.28 / 173.7, same |
+| R-DAC edge after CLK rise (ns) | 3.81 / 3.80 to 3.85 | 4.32 / 4.28 to 4.37 | 4.22 / 4.23 to 4.27 |
+| R-DAC skew as charge (ps) | -5.3 / -5.1 to -1.4 | -0.2 / -8.3 to -0.6 | -14.8 / -9.9 to -5.0 |
+| R-DAC wander (ps rms) | 0.61 / 0.12 to 0.89 | 0.13 / 0.12 to 0.13 | 0.39 / 0.33 to 1.10 |
+| PHI2 width (ns) | 11.91 / 11.93 | 11.62 / 11.62 | 12.03 / 12.06 |
+
+The full skew bench runs only mismatch samples, so its range is set beside the short bench's nominal figure. The
+short bench has one pair of bit changes between its windows where the full bench has three, so its skew reads
+coarser. The model bench took 308, 297 and 263 s at tt, ss_cold and ff_hot with other runs on the machine, of which
+the `.noise` run took about 115 s and the driver about 165 s.
+
+### Results of the model
+
+These figures come from the model (level "model"), with parameters from the characterisations above at each corner,
+in the model bench runs `build/run/model_CORNER` on the tree of commit b504e16 (one seed, one start phase).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| RC-test count predicted / trim code | | 70 / 2 | 52 / 6 | 94 / 0 |
+| Peak SNDR at 61 kHz (dB, at dBFS) | | 59.82 at -3 | 59.23 at -4 | 59.58 at -3 |
+| Peak SNDR at 125 kHz (dB, at dBFS) | | 60.73 at -3 | 60.33 at -3 | 59.37 at -3 |
+| Peak SNDR at 185 kHz (dB, at dBFS) | | 59.05 at -5 | 58.47 at -4 | 58.11 at -5 |
+| sndr: peak SNDR, worst tone (dB) | at least 55 | 59.05 | 58.47 | 58.11 |
+| sndr_high (stretch) | at least 60 | 59.05 | 58.47 | 58.11 |
+| Worst tone: noise in band (dBFS) / H2 / H3 (dBc) | | -64.7 / -84.7 / -67.1 | -64.0 / -89.2 / -63.5 | -63.3 / -75.6 / -70.0 |
+| alias: rejection of fs - 300 kHz (dB) | at least 30 | 42.93 | 42.83 | 43.10 |
+| alias_step: change with the sub-step halved (dB, project row) | at most 0.5 | 0.09 | 0.03 | 0.11 |
+| CT integrator noise, all devices (nV/rtHz) | | 98.1 | 77.6 | 125.0 |
+| of which the kit resistors (nV/rtHz) | | 95.6 | 75.5 | 121.5 |
+| ct_noise_active: transistors and switches (nV/rtHz, project row) | at most 50 | 22.2 | 17.7 | 29.5 |
+
+The worst tone is 185 kHz at every corner, as in the architecture's DT prototype. The stretch row is missed by 0.95
+to 1.9 dB. One record of 32,768 bits spreads by about 1 dB with its trajectory: a run at ss_cold whose skew did not
+reach the model (0 against -0.16 ps) read 59.42 dB at the worst tone, against 58.47 dB here.
+
+The block target of 50 nV/rtHz for the CT integrator is read as the share of its transistors and switches, because the thermal noise of the four
+125 kOhm resistors (91 nV/rtHz at 27 C from 4kTR alone) is a budget item of its own in the architecture's noise
+budget. The `.noise` run checks that the resistors make noise: it fails when their share is under a third of that
+figure.
+
+### Agreement bench
+
+The command bench `agreement` (`python3 -m olesig.agreement`) runs the same characterisations, the conversion deck
+at +0.5 of full scale (248 cycles, window from cycle 48, trim code 3), and the model twice without noise, because a
+transient has none: on its own for the bit density of the same window, and with the transistor run's bits forced
+through its mux, so that its x2 at every comparator instant is compared with the transistor's x2, read 1 ns before
+CLK rise. With the loop open a difference in the state at the start of the window stays in x2. At tt the transistor
+y1 steps by about 18 mV at the clock edge that closes the loop, which the model does not do, so the fit puts the
+model's y1 17 mV under the transistor's at the window's start, and x2 integrates that to 33 % of full scale over the
+window. The comparison therefore fits out the loop filter's free response (y1 and x2 at the window's start and a
+constant charge a cycle) and reports the largest remaining difference. The tests run
+the model against itself with a1, c1 or a2' halved or doubled, without the resonator, with g halved and with the
+R-DAC edge half a period late, which leave 6 to 250 % of full scale, against the 2 % limit of the project row
+model_x2.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Bit density, transistors / model (% FS) | | 49 / 50 | 49 / 50 | 50 / 50 |
+| model_agreement: model minus transistors (% FS) | -1.5 to 1.5 | +1 | +1 | 0 |
+| model_x2: x2 after the free response (% FS, project row) | at most 2 | 0.82 | 1.70 | 0.80 |
+| x2 before the fit (% FS) | | 33.3 | 59.0 | 28.6 |
+| Fitted y1 and x2 at the window's start (mV), charge a cycle (mV of y1) | | -17.3, -194, 0.08 | -18.2, -271, 0.60 | -17.6, -180, -0.04 |
+
+These come from the agreement runs `build/run/agreement_CORNER` on the trees of commits 73bd1c7 (ss_cold, ff_hot)
+and b5769cf (tt), whose code is the same, transistors and model side by side (the transistor run on the schematic cells with the extracted CT integrator). Each run took about
+1,160 to 1,165 s with another beside it, of which the conversion took 834 to 921 s. The densities agree within one bit at
+every corner. ss_cold needs the largest constant charge a cycle and leaves the largest x2 difference, 1.70 % of full
+scale against the 2 % limit, so that row has little margin there.
+
+### Planted circuit fault
+
+`tests/faults/rdac_driver_pulldown.patch` draws the pull-down of the BIT rail in the R-DAC driver at 0.42 um instead
+of 4 um. BIT then falls in 1.26 ns (90 to 10 %) against 0.14 ns, and at tt the legs cross 271 ps later for a 1-to-0
+change than for a 0-to-1 change. In `signoff sim` of the model bench on a patched copy, the driver deck read -375,
+-616 and -267 ps of skew as charge at tt, ss_cold and ff_hot, and the model's peak SNDR fell to 47.01, 43.08 and
+49.63 dB, under the sndr row at every corner (`[[fault]]` with fails = "spec:sndr").
+
 ## Benches
 
 Each bench is an ngspice deck (or, for testmode, a script that writes its decks) with the sequencer acting through
@@ -216,6 +345,8 @@ integrator with the schematics of the other cells.
 | conversion | Whole modulator in run mode | conversion_typical, conversion, conversion_mismatch, power | 248 | 941 to 1153 s |
 | startup | Whole modulator from a 1 us supply ramp | startup | 76 | 319 to 344 s |
 | testmode | R_pre,path and C_int from the precharge, then the whole modulator in the RC test with 50 mV at the input | testmode, testmode_mismatch | 180 to 222 | 770 to 1085 s |
+| model | Short characterisations (CT loop gain, .noise, R and C, sc_ac, comparator_offset, the driver over 20 cycles), then the real-number model's spectra | sndr, sndr_high, alias, alias_step, ct_noise_active | 20 | 222 to 373 s (not in that CI run) |
+| agreement | The model bench's characterisations, the conversion deck at +0.5 of full scale, and the model beside it | model_agreement, model_x2 | 248 | about 1,160 s (not in that CI run) |
 
 The times are the wall time of one run in the CI run of commit 5a0ff8e, on the 8-core design machine with seven
 other runs beside it, which is how `signoff run` loads the machine, and nothing else on it. That run held 130 runs
@@ -251,6 +382,7 @@ core, alone, on commit 0fc8573 before the core was drawn. It was not rerun on th
 | `xschem/` | Leaf cells: ct_ota, ct_integrator, sc_ota, sc_integrator, comparator, clock_gen |
 | `spice/olesig.spice` | Top level, hand-written, with the sequencer through d_cosim |
 | `rtl/` | The sequencer (SystemVerilog) and its d_cosim wrapper |
+| `model/` | The real-number model of the analog path and its testbench (SystemVerilog) |
 | `olesig/` | Loop design script and the benches' measurements (Python) |
 | `benches/` | ngspice decks |
 | `layout/` | The Magic script of the drawn core and its picture script |
