@@ -10,7 +10,7 @@ CELLS := ct_ota ct_integrator sc_ota sc_integrator comparator clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/olesig_cosim.so
 
-.PHONY: model model-icarus all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs clean
+.PHONY: all setup netlists cosim loop layout layout-picture test check signoff main timing crossed crossed-runs clean
 
 all: netlists cosim loop layout
 
@@ -115,6 +115,8 @@ clean:
 
 # Real-number model with its testbench and the sequencer, built by Verilator into build/model/olesig_model
 MODEL_SOURCES := rtl/olesig_sequencer.sv model/olesig_model.sv model/olesig_model_bench.sv
+
+.PHONY: model model-icarus
 
 all: model
 

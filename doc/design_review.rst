@@ -245,7 +245,8 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - The agreement bench runs at +0.5 of full scale with trim code 3, and also replays the transistor run's bits
        through the model and compares x2 at the comparator instants. The loop filter's free response is fitted out
        first, because the transistor y1 steps by about 18 mV when the loop closes and the open loop would carry
-       that into x2 for good. The project row model_x2 holds the rest to 2 % of full scale.
+       that into x2 for good. The project row model_x2 holds the rest to 2 % of full scale, and the transistors
+       read 0.82, 1.70 and 0.80 % at tt, ss_cold and ff_hot, with bit densities within one bit.
      - ``tests/test_agreement.py`` (a1, c1 and a2' halved and doubled, no resonator, g halved, and the R-DAC edge
        half a period late, each 6 to 250 % of full scale), and the agreement bench's rows model_agreement and
        model_x2.
