@@ -89,3 +89,17 @@ def test_numpy_numbers_reach_the_model_as_numbers(tmp_path):
         model.plusarg_value("skew", float("nan"))
     with pytest.raises(model.ModelError):
         model.plusarg_value("skew", [1.0])
+
+
+def test_rc_test_precharges_and_ramps_at_the_reduced_reference(tmp_path):
+    record = model.run_model({"vref_span": 0.117, "v_test": 0.5, "r_in": R, "r_dac": R, "r_pre": R, "c_int": C,
+                              **QUIET}, tmp_path, "rc_test", 260, mode_code=1)
+    y1 = record["y1"]
+    # Held 64 cycles on VTP and VTN through R_pre, y1 stands at +V_TEST, then falls V_RT T / (R C) a cycle
+    assert y1[64] == pytest.approx(0.5, abs=2e-3)
+    slope = np.diff(y1[70:90])
+    assert np.all(slope == pytest.approx(-0.117 * 25e-9 / (R * C), rel=0.01))
+    crossing = int(np.argmax(y1[64:] < 0)) + 64
+    assert record["comp"][crossing + 1] == 0 and record["comp"][crossing - 1] == 1
+    # The second polarity precharges to -V_TEST with T_SWAP before its ramp runs back up
+    assert np.min(y1[crossing:]) == pytest.approx(-0.5, abs=5e-3)
