@@ -347,3 +347,23 @@ Skew bench with fine steps only around the DAC edges
    breakpoint, rather than at the coarse steps around them. A window that opened 2.5 ns after the rise, around
    the driver and the legs alone, raised the wander at tt from 0.44 to 1.47 ps on the nominal netlist. The bench
    keeps its 50 ps step over the whole run.
+
+Model time truncated by Verilator
+   The first Verilator build of the model gave records that differed from Icarus from the cycle where the loop
+   closes. Verilator 5.046 evaluated ``$realtime * 1.0e-9`` inside an expression at whole nanoseconds, so the CT
+   integrator stopped 0.5 ns short of every falling edge. The model now reads ``$realtime`` into a variable first,
+   and both simulators give the same record to the last printed digit, noise, skew and wander included.
+
+Operating point of the .noise run
+   The CT integrator's ``.noise`` run has to use ngspice's default solver, because KLU breaks ``.noise``. Its own
+   operating point did not converge with the default gmin steps ("Too many iterations without convergence"), and
+   when it was given the balance that the KLU deck had found, or a bisection over a bracket of 0.4 mV around it,
+   y1 came out railed at -1.1 to -1.4 V. The noise deck now makes its own bisection over the whole 50 mV bracket,
+   with 500 iterations and 50 gmin steps allowed, and takes about 115 s.
+
+x2 replay carried the loop closure
+   The first comparison of the model's x2 with the transistor x2, with the transistor bits replayed, read 33 % of
+   full scale at tt. Cycle by cycle the two agreed on each step of y1 to 0.2 mV and on the C-DAC step, but the
+   transistor y1 stepped by about 18 mV at the clock edge that closes the loop, and with the loop open x2 integrates
+   that offset for good. The comparison now fits out the loop filter's free response before it takes the largest
+   difference, which left 0.82 % at tt.
