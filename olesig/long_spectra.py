@@ -22,7 +22,7 @@ COLUMNS = ("clk", "rst_n", "dout", "vin")
 AMPLITUDE_TOLERANCE = 0.02
 
 IN_BAND = ("sndr_db", "snr_db", "floor_dbfs", "h2_dbc", "h3_dbc")
-ALIAS = ("alias_rejection_db", "floor_dbfs")
+LOBE_BINS = 2
 
 
 class RecordError(ValueError):
@@ -40,19 +40,48 @@ def tone_amplitude(time, value, tone_hz, start, stop):
     return float(math.hypot(coefficients[0], coefficients[1]))
 
 
+def lobe(bins, center):
+    low = max(0, int(round(center)) - LOBE_BINS)
+    return np.arange(low, min(bins - 1, int(round(center)) + LOBE_BINS) + 1)
+
+
 def record_figures(levels, tone_hz, level):
-    """Figures of one record: SNDR, floor and harmonics for a tone in the band, rejection for a tone above it."""
-    if tone_hz < spectrum.BAND:
-        result = spectrum.analyse(levels, tone_hz)
-        return {name: result[name] for name in IN_BAND}
-    rejection = spectrum.alias_rejection(levels, tone_hz, level)
+    """Figures of one short record: SNDR, floor and harmonics for a tone in the band, rejection for one above it.
+
+    A 2,048-bit record has only 32 bins in the band, so the harmonic lobes of the model bench's analysis would cover
+    all of it. The tones here are coherent, so a lobe of 2 bins each side holds all of a tone's power under the
+    Hann-squared window, and only the second and third harmonics are taken out of the noise.
+    """
     power = spectrum.power_spectrum(levels)
     count = levels.size
     band_bins = np.arange(1, int(math.floor(spectrum.BAND * count / spectrum.CLOCK)) + 1)
-    alias_bins = spectrum.lobe(power.size, spectrum.folded_bin(tone_hz, count))
-    noise_bins = band_bins[~np.isin(band_bins, alias_bins)]
-    floor = spectrum.dbfs(float(np.mean(power[noise_bins])))
-    return {"alias_rejection_db": rejection, "floor_dbfs": floor}
+    used = np.zeros(power.size, dtype=bool)
+    used[lobe(power.size, 0)] = True
+    tone_bins = lobe(power.size, spectrum.folded_bin(tone_hz, count))
+    tone = float(np.sum(power[tone_bins]))
+    used[tone_bins] = True
+    if tone_hz >= spectrum.BAND:
+        noise_bins = band_bins[~used[band_bins]]
+        return {"alias_rejection_db": spectrum.dbfs(0.5 * level * level) - spectrum.dbfs(tone),
+                "floor_dbfs": spectrum.dbfs(float(np.mean(power[noise_bins])))}
+    distortion_bins = band_bins[~used[band_bins]]
+    harmonics = {}
+    for order in (2, 3):
+        bins = lobe(power.size, spectrum.folded_bin(order * tone_hz, count))
+        bins = bins[~used[bins]]
+        harmonics[order] = float(np.sum(power[bins]))
+        used[bins] = True
+    noise_bins = band_bins[~used[band_bins]]
+    if noise_bins.size < 4 or tone <= 0:
+        raise RecordError("too few bins in the band outside the tone and its harmonics")
+    floor = float(np.mean(power[noise_bins]))
+    return {
+        "sndr_db": 10 * math.log10(tone / float(np.sum(power[distortion_bins]))),
+        "snr_db": 10 * math.log10(tone / (floor * distortion_bins.size)),
+        "floor_dbfs": spectrum.dbfs(floor),
+        "h2_dbc": 10 * math.log10(max(harmonics[2], 1e-30) / tone),
+        "h3_dbc": 10 * math.log10(max(harmonics[3], 1e-30) / tone),
+    }
 
 
 def transistor_figures(data, vdd, tone_hz, level):

@@ -58,3 +58,20 @@ def test_read_printed_fails_on_garbled_or_missing(tmp_path):
     log.write_text("nothing here\n")
     with pytest.raises(long_spectra.RecordError):
         long_spectra.read_printed(log, "parameter_")
+
+
+def test_in_band_figures_know_snr_and_harmonic():
+    tone_hz = 7 * spectrum.CLOCK / 2048
+    n = np.arange(2048)
+    rng = np.random.default_rng(5)
+    noise = 1e-3 * rng.standard_normal(2048)
+    record = 0.5 * np.sin(2 * math.pi * tone_hz / spectrum.CLOCK * n) + 0.005 * np.sin(
+        2 * math.pi * 2 * tone_hz / spectrum.CLOCK * n) + noise
+    figures = long_spectra.record_figures(record, tone_hz, 0.5)
+    # Harmonic at 1 % of the tone is -40 dBc
+    assert figures["h2_dbc"] == pytest.approx(-40, abs=0.2)
+    assert figures["h3_dbc"] < -60
+    # White noise of 1 mV rms: 0.5^2/2 against 1e-6 * (32 / 1024) of it in the band, 52.0 dB
+    expected_snr = 10 * math.log10(0.125 / (1e-6 * 32 / 1024))
+    assert figures["snr_db"] == pytest.approx(expected_snr, abs=1.0)
+    assert figures["sndr_db"] < figures["snr_db"] - 5
