@@ -126,7 +126,7 @@ spectra: all
 	$(MAKE) spectra-runs
 
 spectra-runs: $(SPECTRA_CORNERS:%=spectra-%) spectra-model
-	$(PYTHON) -m olesig.long_spectra compare --model-log build/spectra/model/spec/model/tt/run.log \
+	$(PYTHON) -m olesig.long_spectra compare --model-log build/spectra/model/spec/model/tt/command.log \
 	  $(foreach corner,$(SPECTRA_CORNERS),--record build/spectra/run/$(corner)/spec/spectrum/$(corner)) \
 	  --out build/spectra
 

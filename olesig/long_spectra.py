@@ -13,7 +13,7 @@ from olesig import conversion, model, spectrum, waves
 
 WINDOW_START = conversion.WINDOW_START
 RECORD_BITS = 2048
-PHASES = 8
+PHASES = 16
 TRIM_CODE = 3
 COLUMNS = ("clk", "rst_n", "dout", "vin")
 
@@ -135,6 +135,7 @@ def read_printed(path, prefix=""):
 
 def model_spread(parameters, folder, tone_hz, level, phases=PHASES):
     """Figures of the model over start phases (tone phase and noise seed), at the record's input and length."""
+    folder = pathlib.Path(folder).resolve()
     runs = []
     for index in range(phases):
         stimulus = {"tone_amplitude": level, "tone_hz": tone_hz, "tone_phase": 2 * math.pi * index / phases,
@@ -148,7 +149,7 @@ def model_spread(parameters, folder, tone_hz, level, phases=PHASES):
 def compare(argv=None):
     parser = argparse.ArgumentParser(description="transistor records against the model's spread")
     parser.add_argument("--model-log", type=pathlib.Path, required=True,
-                        help="run.log of the model bench at the records' corner")
+                        help="command.log of the model bench at the records' corner")
     parser.add_argument("--record", type=pathlib.Path, action="append", required=True,
                         help="run folder of a transistor record (its post.log and deck)")
     parser.add_argument("--out", type=pathlib.Path, required=True)
