@@ -231,6 +231,24 @@ def limit_text(spec):
     return ""
 
 
+# Level of a row's figure by its bench. signoff labels every transistor row "schematic" while any cell of its
+# bench is one, and the logic rows "configured".
+BENCH_LEVELS = {
+    "model": "model",
+    "agreement": "model and transistors",
+    "sequencer": "logic",
+    "flow": "logic",
+}
+SIGNOFF_LEVELS = {"schematic": "schematic, CT core extracted"}
+
+
+def row_level(spec, netlists):
+    bench = spec.get("figure", "").split(".")[0]
+    if bench in BENCH_LEVELS:
+        return BENCH_LEVELS[bench]
+    return ", ".join(sorted(SIGNOFF_LEVELS.get(netlist, netlist) for netlist in netlists))
+
+
 def performance_rows(results, specs, corners):
     rows = []
     for name, result in results.items():
@@ -247,7 +265,7 @@ def performance_rows(results, specs, corners):
             "limit": limit_text(spec),
             "unit": spec.get("unit", result["unit"]),
             "cells": [corner_cell(by_corner[corner]) if by_corner[corner] else "" for corner in corners],
-            "level": ", ".join(sorted(result["levels"])),
+            "level": row_level(spec, result["levels"]),
             "run": result["run"],
         })
     return rows
@@ -464,9 +482,11 @@ def render(context):
         "-----------",
         "",
         f"The corners are {corner_sentence(context['corner_tables'])}. Mismatch samples use fixed seeds. The "
-        "Level column gives the label that signoff puts on each row. signoff calls a row schematic while any cell "
-        "of its bench is a schematic, although the CT integrator is its extracted layout (capacitance only) in "
-        "every bench. Rows labelled model come from the real-number model.",
+        "Level column says where each figure comes from. Transistor rows simulate the extracted CT integrator "
+        "(capacitance only) with the schematics of the other cells, which signoff labels schematic. Rows of level "
+        "model come from the real-number model with parameters from short characterisations of the same netlists "
+        "at the corner, the agreement rows set a transistor conversion beside the model, and logic rows come from "
+        "the sequencer's RTL and its routed netlist.",
         "",
         f"The {runs[0]} ended SIGNOFF {context['report']['verdict']}, with {met} of its {len(items)} rows met. "
         "What is not met is listed at the end.",

@@ -66,8 +66,32 @@ Nothing here comes from a model. The margin is the distance from the worst figur
 
 The drawn core's own configuration passed in the same run (SIGNOFF PASS): DRC, LVS, extraction, the planted
 layout fault, and ct_pm_cm on the extracted core with the figures above. The modulator's configuration ended
-SIGNOFF OPEN with 32 of its 44 rows met. The open rows are the two block targets marked pending above and the ten
-rows of the model and the sequencer's checks and flow, which are not built yet (`signoff/pending`).
+SIGNOFF OPEN with 32 of its 44 rows met, because the model and the sequencer's checks and flow were not built then.
+
+The model, the agreement bench and the sequencer's checks came later. Their rows below come from `signoff sim` of
+each bench on commit 8ba3ccd (model and agreement at the three corners, sequencer and flow once), with other runs on
+the machine. The model rows are the real-number model's figures (level "model") with parameters from short
+characterisations of the same netlists at each corner, the agreement rows set a transistor conversion beside the
+model, and the sequencer and flow rows are logic. signoff labels the model and agreement rows "schematic" for the
+same reason as above.
+
+| Row | Limit | tt | ss_cold | ff_hot | Margin |
+|---|---|---|---|---|---|
+| sndr (dB, model, worst of 61, 125 and 185 kHz after trim) | at least 55 | 59.05 | 58.47 | 58.11 | 3.11 |
+| sndr_high (dB, model, stretch) | at least 60 | 59.05 | 58.47 | 58.11 | missed (pending) |
+| alias (dB, model, fs - 300 kHz at -6 dBFS) | at least 30 | 42.93 | 42.83 | 43.10 | 12.83 |
+| alias_step (dB, model, sub-step halved, project row) | at most 0.5 | 0.09 | 0.03 | 0.11 | 0.39 |
+| ct_noise_active (nV/rtHz, .noise estimate, project row) | at most 50 | 22.2 | 17.7 | 29.5 | 20.5 |
+| model_agreement (% FS, model minus transistors at +0.5) | -1.5 to 1.5 | +1 | +1 | 0 | 0.5 |
+| model_x2 (% FS, transistor bits replayed, project row) | at most 2 | 0.82 | 1.70 | 0.80 | 0.30 |
+| sequencer_reset (unknown output bits after reset) | 0 | 0 |  |  | 0 |
+| sequencer_bench (failures) | 0 | 0 |  |  | 0 |
+| flow_violations | 0 | 0 |  |  | 0 |
+| flow setup / hold slack, slow corner (ns) | at least 0 | 0.0566 / 0.9296 |  |  | 0.0566 |
+| flow setup / hold slack, fast corner (ns) | at least 0 | 1.6975 / 0.2586 |  |  | 0.2586 |
+| sequencer_size (routed cells, project row) | at most 200 | 183 |  |  | 17 |
+
+The open rows at this point are sndr_high, sc_feedback_factor and ct_switch_resistance (`signoff/pending`).
 
 The conversion figure is the mean of 200 output bits (cycles 48 to 247, 16 cycles after the loop closes at the
 32nd clock edge) minus the input, so one bit is 1 % of full scale. Every figure lies within 1 % of full scale of
@@ -259,7 +283,8 @@ the `.noise` run took about 115 s and the driver about 165 s.
 ### Results of the model
 
 These figures come from the model (level "model"), with parameters from the characterisations above at each corner,
-in the model bench runs `build/run/model_CORNER` on the tree of commit b504e16 (one seed, one start phase).
+in the model bench runs `build/run/model_CORNER` on the tree of commit b504e16 (one seed, one start phase). `signoff
+sim` of the model bench on commit 8ba3ccd gave every figure of this table again to the printed digit.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -309,7 +334,7 @@ model_x2.
 | Fitted y1 and x2 at the window's start (mV), charge a cycle (mV of y1) | | -17.3, -194, 0.08 | -18.2, -271, 0.60 | -17.6, -180, -0.04 |
 
 These come from the agreement runs `build/run/agreement_CORNER` on the trees of commits 73bd1c7 (ss_cold, ff_hot)
-and b5769cf (tt), whose code is the same, transistors and model side by side (the transistor run on the schematic cells with the extracted CT integrator). Each run took about
+and b5769cf (tt), whose code is the same, and `signoff sim` on commit 8ba3ccd gave the same rows again, transistors and model side by side (the transistor run on the schematic cells with the extracted CT integrator). Each run took about
 1,160 to 1,165 s with another beside it, of which the conversion took 834 to 921 s. The densities agree within one bit at
 every corner. ss_cold needs the largest constant charge a cycle and leaves the largest x2 difference, 1.70 % of full
 scale against the 2 % limit, so that row has little margin there.
