@@ -268,6 +268,17 @@ run that covers the fix, and "not built yet" means that the covering part is on 
      - The run-time row ci_time takes its sum only from a CI run with nothing beside it. Bench times measured
        outside CI say what ran beside them, and they never stand in for that sum.
      - The pending row ci_time, and the README's bench table and run times.
+   * - R40. The modulator's decks place the DAC edges to tens of picoseconds. Under the conversion deck's step
+       control (truncation tolerance 1, relative tolerance 2e-3, no maximum step) the skew bench read up to 44 ps of
+       skew and 14 ps of wander that its 50 ps step does not show, and a 2,048-cycle spectrum would carry that error
+       as second harmonic and noise.
+     - minor
+     - The long transistor spectra keep the conversion deck's tolerances and add bench-only breakpoint sources
+       every 50 ps from 3.0 to 4.15 ns after each clock rise, where the driver and the R-DAC legs switch at tt, so
+       those edges take the skew bench's step. Such windows do not reproduce the 50 ps step everywhere to the
+       last picosecond (in the skew bench they moved single samples by up to 8.6 ps, R34), which is far below
+       what a spectrum can resolve.
+     - ``make spectra``, recorded in the README against the model's spread over start phases.
    * - R41. sc_settle, sc_swing and sc_feedback carried their own copy of the C_g branch and of the CT bias mirror.
        The copy had drifted from the cell: 10.7 fF instead of 9.77 fF, 1 and 2 um switches instead of 0.42 um, and
        the far plate on VCM instead of the CT virtual ground.

@@ -46,7 +46,7 @@ def test_slow_corner_is_the_slow_library():
 
 
 def test_drc_markers_count_items_and_need_a_whole_report():
-    report = (CASES / "flow_drc.lyrdb").read_text()
+    report = (CASES / "flow_drc_report.xml").read_text()
     assert flow.drc_markers(report) == 2
     assert flow.drc_markers(report.split("<items>")[0] + "<items>\n </items>\n</report-database>\n") == 0
     with pytest.raises(flow.FlowError):
