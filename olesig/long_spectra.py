@@ -134,12 +134,13 @@ def read_printed(path, prefix=""):
 
 
 def model_spread(parameters, folder, tone_hz, level, phases=PHASES):
-    """Figures of the model over start phases (tone phase and noise seed), at the record's input and length."""
+    """Figures of the model over start phases (tone phase and wander seed), at the record's input and length."""
     folder = pathlib.Path(folder).resolve()
     runs = []
     for index in range(phases):
+        # ngspice's devices are silent in a transient, so the model leaves out its noise here too
         stimulus = {"tone_amplitude": level, "tone_hz": tone_hz, "tone_phase": 2 * math.pi * index / phases,
-                    "seed": index + 1, "trim_code": TRIM_CODE}
+                    "seed": index + 1, "trim_code": TRIM_CODE, "ct_noise": 0.0, "ktc_noise": 0}
         record = model.run_model({**parameters, **stimulus}, folder, f"phase{index}", WINDOW_START + RECORD_BITS)
         bits = record["comp"][WINDOW_START:WINDOW_START + RECORD_BITS]
         runs.append(record_figures(spectrum.bits_to_levels(bits), tone_hz, level))

@@ -340,6 +340,40 @@ and b5769cf (tt), whose code is the same, and `signoff sim` on commit 8ba3ccd ga
 every corner. ss_cold needs the largest constant charge a cycle and leaves the largest x2 difference, 1.70 % of full
 scale against the 2 % limit, so that row has little margin there.
 
+### Transistor spectra against the model
+
+`make spectra` runs the whole modulator on transistors (extracted CT integrator, schematics of the other cells, the
+sequencer in d_cosim) for 2,048 bits from cycle 48 at tt, once with a tone near the SNDR peak (136.72 kHz, bin 7,
+-4 dBFS, where the DT prototype peaks) and once with a tone at fs - 300 kHz (39.707 MHz, aliased to bin 15,
+-4 dBFS), both at trim code 3. The decks keep the conversion deck's tolerances and add breakpoint sources every 50 ps
+from 3.0 to 4.15 ns after each clock rise, so that the driver's and the R-DAC legs' edges take the skew bench's step
+(design review R40). The model runs at the same input, trim, window and length with the parameters of the model
+bench at tt, over 16 start phases of the tone, and without its noise, because ngspice's devices are silent in a
+transient. The records are analysed with a lobe of 2 bins, since both tones are coherent, and only the second and
+third harmonics are taken out of the noise, because a 2,048-bit record has only 32 bins in the band.
+
+These come from the records of `make spectra` on the tree of commit 233bbcb (its circuits and run-mode logic are
+those of every later commit here; each record took about 2 h 40 min beside other runs) and the model bench run at tt on commit 8ba3ccd:
+
+| Record | Figure | Transistors | Model, 16 start phases |
+|---|---|---|---|
+| 136.72 kHz, -4 dBFS | SNDR (dB) | 63.48 | 57.25 to 64.39 |
+| | SNR (dB) | 62.97 | 55.62 to 63.95 |
+| | noise floor (dBFS a bin) | -81.02 | -81.99 to -73.66 |
+| | second harmonic (dBc) | -81.56 | -79.49 to -69.89 |
+| | third harmonic (dBc) | -68.58 | -81.24 to -68.02 |
+| 39.707 MHz, -4 dBFS | alias rejection (dB) | 44.08 | 43.08 to 43.21 |
+| | noise floor (dBFS a bin) | -84.79 | -87.10 to -78.65 |
+
+Two transistor figures lie outside the model's spread. The second harmonic reads 2.1 dB under the model's lowest,
+and it sits at the record's noise floor, so neither record resolves a second harmonic. With the model's own noise
+on, its spread reaches -81.75 dBc. The alias rejection reads 0.9 dB better on transistors than in the model. The kit's
+res_high_po string alone accounts for 0.33 dB of this: an AC run at tt of the input's ten 12.5 kOhm units into a
+virtual ground passes 0.33 dB less current at 39.707 MHz than at 1 kHz, through the resistors' distributed
+capacitance, which the model leaves out. The rest was not traced. The model therefore quotes the alias rejection
+about 1 dB low, on the safe side of the alias row. The alias figure of the model bench (-6 dBFS, 32,768 bits,
+42.93 dB at tt) differs from the 43.1 dB here because of its input level and record.
+
 ### Planted circuit fault
 
 `tests/faults/rdac_driver_pulldown.patch` draws the pull-down of the BIT rail in the R-DAC driver at 0.42 um instead
